@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* fingered_instance.spice    breaks rule 3, nf= on a fet
+* ----------------------------------------------------------------------------
+
+.subckt rb_output_stage vdd vss in out bias_n
+
+xm1   bias_n bias_n vss  vss   sky130_fd_pr__nfet_01v8      w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=2
+
+.ends rb_output_stage

@@ -1,0 +1,10 @@
+* ----------------------------------------------------------------------------
+* ideal_source.spice    breaks rule 1, voltage source in a leaf
+* ----------------------------------------------------------------------------
+
+.subckt rb_output_stage vdd vss in out bias_n
+
+xm1   bias_n bias_n vss  vss   sky130_fd_pr__nfet_01v8      w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+vshift out   in     0.3
+
+.ends rb_output_stage
