@@ -14,34 +14,33 @@
 xmbn1a nb1    bias_n nbn1   vss    sky130_fd_pr__nfet_01v8      w=2    l=16   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xmbn1b nbn1   bias_n nbn2   vss    sky130_fd_pr__nfet_01v8      w=2    l=16   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xmbn1c nbn2   bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=2    l=16   ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmbn2  bias_n bias_n nb1    vss    sky130_fd_pr__nfet_01v8      w=20   l=0.5  ad=5.8   as=5.8   pd=40.58  ps=40.58
+xmbn2  bias_n bias_n nb1    vss    sky130_fd_pr__nfet_01v8      w=20   l=0.5  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ sets the folding nodes near 0.15 V
 
 * ============================================================================
-* Pfet bias, self-cascoded diode on bias_p
+* Pfet bias diode on bias_p
 * ============================================================================
 
-xmbp1  pb1    bias_p vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=2    l=6    ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmbp2  bias_p bias_p pb1    vdd    sky130_fd_pr__pfet_01v8_lvt  w=40   l=0.5  ad=11.6  as=11.6  pd=80.58  ps=80.58
+xmbp   bias_p bias_p vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=3    l=4    ad=0.87  as=0.87  pd=6.58   ps=6.58   $ gm/ID 15, tail saturates at 85 mV
 
 * ============================================================================
 * Tail, 200 nA
 * ============================================================================
 
-xmt1   tail   bias_p vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=2    l=6    ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmt2   tail   bias_p vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=2    l=6    ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmt1   tail   bias_p vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=3    l=4    ad=0.87  as=0.87  pd=6.58   ps=6.58
+xmt2   tail   bias_p vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=3    l=4    ad=0.87  as=0.87  pd=6.58   ps=6.58
 
 * ============================================================================
 * Input pair
 * ============================================================================
 
-xm1    fold_a inp    tail   vdd    sky130_fd_pr__pfet_01v8_lvt  w=80   l=2.5  ad=23.2  as=23.2  pd=160.58 ps=160.58
+xm1    fold_a inp    tail   vdd    sky130_fd_pr__pfet_01v8_lvt  w=80   l=2.5  ad=23.2  as=23.2  pd=160.58 ps=160.58   $ lvt for headroom, sigma(Vt) 0.77 mV, gm/ID 22
 xm2    fold_b inn    tail   vdd    sky130_fd_pr__pfet_01v8_lvt  w=80   l=2.5  ad=23.2  as=23.2  pd=160.58 ps=160.58
 
 * ============================================================================
 * Folding sinks, 200 nA each
 * ============================================================================
 
-xm3a1  fold_a bias_n n3a1   vss    sky130_fd_pr__nfet_01v8      w=2    l=16   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xm3a1  fold_a bias_n n3a1   vss    sky130_fd_pr__nfet_01v8      w=2    l=16   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ gm/ID 14 at 200 nA for matching
 xm3a2  n3a1   bias_n n3a2   vss    sky130_fd_pr__nfet_01v8      w=2    l=16   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xm3a3  n3a2   bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=2    l=16   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xm3b1  fold_a bias_n n3b1   vss    sky130_fd_pr__nfet_01v8      w=2    l=16   ad=0.58  as=0.58  pd=4.58   ps=4.58
@@ -62,28 +61,26 @@ xm9    out    bias_n fold_a vss    sky130_fd_pr__nfet_01v8      w=20   l=0.5  ad
 xm10   mirror bias_n fold_b vss    sky130_fd_pr__nfet_01v8      w=20   l=0.5  ad=5.8   as=5.8   pd=40.58  ps=40.58
 
 * ============================================================================
-* Cascoded pfet mirror load
+* Pfet mirror load
 * ============================================================================
 
-xm5a   load_b mirror n5     vdd    sky130_fd_pr__pfet_01v8_lvt  w=7    l=14   ad=2.03  as=2.03  pd=14.58  ps=14.58
+* The load is left uncascoded because the lvt pull-up of the output stage
+* holds out within 0.26 V of vdd at ff and 70 C, which leaves no room for
+* a cascode above it.
+xm5a   mirror mirror n5     vdd    sky130_fd_pr__pfet_01v8_lvt  w=7    l=14   ad=2.03  as=2.03  pd=14.58  ps=14.58   $ gm/ID 12 for matching
 xm5b   n5     mirror vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=7    l=14   ad=2.03  as=2.03  pd=14.58  ps=14.58
-xm6a   load_a mirror n6     vdd    sky130_fd_pr__pfet_01v8_lvt  w=7    l=14   ad=2.03  as=2.03  pd=14.58  ps=14.58
+xm6a   out    mirror n6     vdd    sky130_fd_pr__pfet_01v8_lvt  w=7    l=14   ad=2.03  as=2.03  pd=14.58  ps=14.58
 xm6b   n6     mirror vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=7    l=14   ad=2.03  as=2.03  pd=14.58  ps=14.58
-xm7    mirror bias_p load_b vdd    sky130_fd_pr__pfet_01v8_lvt  w=40   l=0.5  ad=11.6  as=11.6  pd=80.58  ps=80.58
-xm8    out    bias_p load_a vdd    sky130_fd_pr__pfet_01v8_lvt  w=40   l=0.5  ad=11.6  as=11.6  pd=80.58  ps=80.58
 
 * ============================================================================
 * Wire loads
 * ============================================================================
 
 cw_nb1    nb1    vss 2f
-cw_pb1    pb1    vss 2f
 cw_tail   tail   vss 4f
 cw_fold_a fold_a vss 3f
 cw_fold_b fold_b vss 3f
 cw_mirror mirror vss 3f
-cw_load_a load_a vss 2f
-cw_load_b load_b vss 2f
 cw_nbn1   nbn1   vss 1f
 cw_nbn2   nbn2   vss 1f
 cw_n3a1   n3a1   vss 1f

@@ -1,0 +1,52 @@
+SHELL := /bin/bash
+# ----------------------------------------------------------------------------
+# Makefile    build, simulation and sign-off targets
+# ----------------------------------------------------------------------------
+
+PYTHON_BASE ?= python3
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER      ?= tt_027C_1v20
+
+.PHONY: setup sim test gmid clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# ============================================================================
+# Main job: the whole macro at typical
+# ============================================================================
+
+sim: setup
+	signoff sim signoff/railbuffer.toml system --corner $(CORNER)
+
+# ============================================================================
+# Own tests, then sign-off of every configuration
+# ============================================================================
+
+test: setup
+	mkdir -p build
+	$(PYTHON) -m pytest -q tests
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  code=$${PIPESTATUS[0]}; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$last" in "SIGNOFF FAIL"*|"SIGNOFF ERROR"*) status=1 ;; esac; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+gmid: setup
+	$(PYTHON) gmid/tabulate.py
+
+clean:
+	rm -rf build

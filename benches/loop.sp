@@ -1,0 +1,66 @@
+* loop.sp    follower loop gain, broken at the gate of xcn
+
+.param vcm = {0.1 + cm_frac*(vdd - 0.2)}
+
+vdd    vdd    0   {vdd}
+rt4    trim4  0      10k
+rt3    trim3  vdd    10k
+rt2    trim2  vdd    10k
+rt1    trim1  0      10k
+rt0    trim0  vdd    10k
+rten   test_en 0     10k
+vitest itest  0   0.6
+
+vsrc   src    0   {vcm}
+rsrc   src    inp  1meg
+
+* ============================================================================
+* Macro, with the feedback path opened at xcn's input
+* ============================================================================
+
+xref   vdd 0 trim4 trim3 trim2 trim1 trim0 iref                       rb_reference
+xtree  vdd 0 iref test_en itest bias_cp_n bias_cp_p bias_cn_n bias_cn_p
++      bias_fs_n bias_fs_p bias_os_n                                   rb_mirror_tree
+xcp    vdd 0 inp vcp bias_cp_n bias_cp_p                               rb_compressor
+xcn    vdd 0 fb  vcn bias_cn_n bias_cn_p                               rb_compressor
+xfs    vdd 0 vcp vcn out1 bias_fs_n bias_fs_p                          rb_first_stage
+xos    vdd 0 out1 out bias_os_n                                        rb_output_stage
+cload  out    0   20p
+
+* DC closes through the inductor, AC enters through the capacitor
+lbreak out    fb  1e9
+cinj   fb     inj 1
+vinj   inj    0   dc 0 ac 1
+
+.ac dec 20 0.1 100meg
+.save v(out) v(fb) v(inp) v(vcp) v(vcn) i(vdd)
+
+.control
+op
+let idd_ua = -i(vdd) * 1e6
+let vout_dc = v(out)
+let vin_dc = v(inp)
+echo "idd_ua = $&idd_ua"
+echo "out_dc_v = $&vout_dc"
+run
+
+let loopgain = -v(out) / v(fb)
+let mag = db(loopgain)
+let phase = 180 / pi * cph(loopgain)
+meas ac gain_db find mag at=1
+meas ac ugb when mag=0 fall=1
+meas ac phase_ugb find phase when mag=0 fall=1
+let ugb_khz = ugb / 1e3
+let pm_deg = 180 + phase_ugb
+if idd_ua < 1
+  echo "bias not running, supply current $&idd_ua uA"
+  let ugb_khz = 0
+  let pm_deg = 0
+  let gain_db = 0
+end
+echo "ugb_khz = $&ugb_khz"
+echo "pm_deg = $&pm_deg"
+echo "gain_db = $&gain_db"
+.endc
+
+.end
