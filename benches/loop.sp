@@ -1,7 +1,5 @@
 * loop.sp    follower loop gain, broken at the gate of xcn
 
-.param vcm = {0.1 + cm_frac*(vdd - 0.2)}
-
 vdd    vdd    0   {vdd}
 rt4    trim4  0      10k
 rt3    trim3  vdd    10k
@@ -11,7 +9,8 @@ rt0    trim0  vdd    10k
 rten   test_en 0     10k
 vitest itest  0   0.6
 
-vsrc   src    0   {vcm}
+* Common mode 0.1 V + cm_frac (vdd - 0.2 V)
+vsrc   src    0   {0.1 + cm_frac*(vdd - 0.2)}
 rsrc   src    inp  1meg
 
 * ============================================================================
@@ -38,10 +37,14 @@ vinj   inj    0   dc 0 ac 1
 .control
 op
 let idd_ua = -i(vdd) * 1e6
-let vout_dc = v(out)
-let vin_dc = v(inp)
+let out_dc_v = v(out)
 echo "idd_ua = $&idd_ua"
-echo "out_dc_v = $&vout_dc"
+echo "out_dc_v = $&out_dc_v"
+set bias_ok = 1
+if idd_ua < 1
+  echo "bias not running, supply current $&idd_ua uA"
+  set bias_ok = 0
+end
 run
 
 let loopgain = -v(out) / v(fb)
@@ -52,8 +55,7 @@ meas ac ugb when mag=0 fall=1
 meas ac phase_ugb find phase when mag=0 fall=1
 let ugb_khz = ugb / 1e3
 let pm_deg = 180 + phase_ugb
-if idd_ua < 1
-  echo "bias not running, supply current $&idd_ua uA"
+if $bias_ok = 0
   let ugb_khz = 0
   let pm_deg = 0
   let gain_db = 0

@@ -10,7 +10,8 @@ reference power-up and start-up time
 * ============================================================================
 
 * The first run ramps vdd from 0 V in 10 us. The second holds vdd at full value
-* from t = 0 and injects 1 uA into the nfet gate node of the core for 5 us.
+* from t = 0 and injects 1 uA into the nfet gate node of the core (xref.gn, an
+* internal net) for 5 us, so its end state cannot be the zero-current one.
 vsup   vdd    0      pwl(0 {started*vdd} 10u {vdd})
 ikick  0      xref.gn pwl(0 0 0.5u {started*1u} 5u {started*1u} 5.5u 0)
 
@@ -50,10 +51,17 @@ set num_threads=1
 * Started state
 alterparam started=1
 reset
-save i(vam)
+save i(vam) xref.nr
 tran 0.1u 100u 0 0.2u
 let iref = i(vam)
+let ion = 1
 meas tran ion avg iref from=80u to=100u
+
+* A false operating point of res_xhigh_po shows as volts across the resistor.
+let vr = 1
+meas tran vr max xref.nr from=0 to=100u
+let vr_mv = vr*1e3
+echo "resistor_top_mv = $&vr_mv"
 
 * Power-up
 alterparam started=0
@@ -62,8 +70,9 @@ save i(vam) @m.xref.xsu1.msky130_fd_pr__nfet_01v8[id] @m.xref.xsu2.msky130_fd_pr
 tran 0.1u 150u 0 0.2u
 let iref = i(vam)
 let error = abs(iref/tran1.ion - 1)
-let tsettle = 3000u
+let tsettle = 1500u
 meas tran tsettle when error=0.03 cross=last
+let ifinal = 0
 meas tran ifinal avg iref from=130u to=150u
 let idrain1 = @m.xref.xsu1.msky130_fd_pr__nfet_01v8[id]
 let idrain2 = @m.xref.xsu2.msky130_fd_pr__nfet_01v8[id]
@@ -74,8 +83,8 @@ meas tran isu2 avg idrain2 from=130u to=150u
 
 let final_error = abs(ifinal/tran1.ion - 1)
 if final_error > 0.03
-  echo "power-up run ends outside 3 % of the started state"
-  let tsettle = 3000u
+  echo "power-up run ends outside 3 % of the started state, startup_us set to 10 x the run"
+  let tsettle = 1500u
 end
 let startup_us = tsettle*1e6
 let iref_na = ifinal*1e9

@@ -86,7 +86,7 @@ meas tran out2 find v(out) at=297u
 meas tran inp2 find v(inp) at=297u
 meas tran out3 find v(out) at=399u
 meas tran inp3 find v(inp) at=399u
-meas tran idd_end avg i(vdd) from=90u to=100u
+meas tran idd_end avg i(vdd) from=390u to=400u
 let plateau_mv = vector(3)
 let plateau_mv[0] = abs(out1 - inp1) * 1e3
 let plateau_mv[1] = abs(out2 - inp2) * 1e3

@@ -8,21 +8,24 @@
 * Bias diodes
 * ============================================================================
 
-* Long devices at low gm/ID: a follower moves by its current source's whole
-* Vt error, so the sources match like the followers do.
+* A follower moves by its current source's whole Vt error, so the pfet
+* sources are two 20 um devices in series (the model bins stop at 20 um).
 xdn   bias_n bias_n vss  vss   sky130_fd_pr__nfet_01v8     w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58
-xdp   bias_p bias_p vdd  vdd   sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xdpa  xdp_s  bias_p vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58  
+xdpb  bias_p bias_p xdp_s vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58  
 
 * ============================================================================
 * Low chain: pfet, nfet and pfet followers
 * ============================================================================
 
-xfl1  vss   in    low1  vdd    sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58    $ small W/L keeps low2 alive at ff
-xsl1  low1  bias_p vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58
-xfl2  vdd   low1  low2  vss    sky130_fd_pr__nfet_01v8_lvt w=20   l=2    ad=5.8   as=5.8   pd=40.58  ps=40.58
+xfl1  vss   in    low1  vdd    sky130_fd_pr__pfet_01v8_lvt w=16   l=6    ad=4.64  as=4.64  pd=32.58  ps=32.58   $ low W/L keeps low2 alive at ff, area for 1 mV sigma(Vt)
+xsl1a xsl1_s bias_p vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58  
+xsl1b low1   bias_p xsl1_s vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58  
+xfl2  vdd   low1  low2  vss    sky130_fd_pr__nfet_01v8_lvt w=40   l=4    ad=11.6  as=11.6  pd=80.58  ps=80.58 
 xsl2  low2  bias_n vss  vss    sky130_fd_pr__nfet_01v8     w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58
 xfl3  vss   low2  low3  vdd    sky130_fd_pr__pfet_01v8_lvt w=200  l=2    ad=58    as=58    pd=400.58 ps=400.58  $ in series with the output, 0.5 mV sigma(Vt)
-xsl3  low3  bias_p vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xsl3a xsl3_s bias_p vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58  
+xsl3b low3   bias_p xsl3_s vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58  
 
 * ============================================================================
 * High chain: nfet follower and well-tied pfet follower
@@ -31,7 +34,8 @@ xsl3  low3  bias_p vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16
 xfh1  vdd   in    high1 vss    sky130_fd_pr__nfet_01v8_lvt w=20   l=2    ad=5.8   as=5.8   pd=40.58  ps=40.58
 xsh1  high1 bias_n vss  vss    sky130_fd_pr__nfet_01v8     w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58
 xfh2  vss   high1 high2 high2  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58    $ well on source: unity gain, lifts high2 to the low chain
-xsh2  high2 bias_p vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xsh2a xsh2_s bias_p vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58  
+xsh2b high2  bias_p xsh2_s vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58  
 
 * ============================================================================
 * Output: the higher chain wins

@@ -21,10 +21,10 @@ xn0c     iref       vcn      n0       vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=
 * The lvt cascodes sit 0.14 V below these diodes, which sets the Vds of the units.
 xnb_1    nb_m       iref     vss      vss  sky130_fd_pr__nfet_01v8     w=4    l=20   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnb_2    vcp        iref     nb_m     vss  sky130_fd_pr__nfet_01v8     w=4    l=20   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb      vcp        vcp      vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=0.6  l=4    ad=0.174 as=0.174 pd=1.78 ps=1.78   $ main pfet Vsd 0.25 V
+xpb      vcp        vcp      vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=0.6  l=4    ad=0.174 as=0.174 pd=1.78 ps=1.78   $ main pfet Vsd 0.22 V
 
 * The vcn branch is fed from the vcp diode, so neither bias waits on pg.
-xpv      vcn        vcp      vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpv      vcn        vcp      vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=0.6  l=4    ad=0.174 as=0.174 pd=1.78 ps=1.78
 xnv      vcn        vcn      vss      vss  sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ============================================================================

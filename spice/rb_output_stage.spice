@@ -38,7 +38,7 @@ xms18 out    bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=10   l=2    ad=
 * Compensation
 * ============================================================================
 
-xrz   in     comp   vss    sky130_fd_pr__res_high_po    w=0.35 l=215     $ about 200 kOhm, zero near 500 kHz
+xrz   in     comp   vss    sky130_fd_pr__res_high_po    w=0.35 l=375     $ about 350 kOhm
 xcc   comp   out           sky130_fd_pr__cap_mim_m3_1   w=31.6 l=31.6    $ 2.0 pF typical
 
 cw_comp   comp   vss 2f

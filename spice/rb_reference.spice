@@ -20,10 +20,10 @@ xm4c    gp     gp     pb     vdd   sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   a
 * ============================================================================
 
 xm1     na     gn     vss    vss   sky130_fd_pr__nfet_01v8     w=24    l=4     ad=6.96 as=6.96 pd=48.58 ps=48.58   $ gm/ID 24, weak inversion
-xm1c    gn     gn     na     vss   sky130_fd_pr__nfet_01v8_lvt w=40    l=2     ad=11.6 as=11.6 pd=80.58 ps=80.58   $ Vds of xm1 0.13 V
+xm1c    gn     gn     na     vss   sky130_fd_pr__nfet_01v8_lvt w=40    l=2     ad=11.6 as=11.6 pd=80.58 ps=80.58   $ Vds of xm1 0.11 V
 
 * Four units of xm1, bodies at vss so that Iref = UT ln(4)/R
-xm2_1   nb     gn     nr     vss   sky130_fd_pr__nfet_01v8     w=24    l=4     ad=6.96 as=6.96 pd=48.58 ps=48.58   $ pair sigma(dVt) 0.49 mV
+xm2_1   nb     gn     nr     vss   sky130_fd_pr__nfet_01v8     w=24    l=4     ad=6.96 as=6.96 pd=48.58 ps=48.58   $ pair sigma(dVt) 0.38 mV
 xm2_2   nb     gn     nr     vss   sky130_fd_pr__nfet_01v8     w=24    l=4     ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm2_3   nb     gn     nr     vss   sky130_fd_pr__nfet_01v8     w=24    l=4     ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm2_4   nb     gn     nr     vss   sky130_fd_pr__nfet_01v8     w=24    l=4     ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -153,7 +153,7 @@ xsw4    nt4    g4     nt3    vss   sky130_fd_pr__nfet_01v8     w=10    l=0.35  a
 xsw3    nt3    g3     nt2    vss   sky130_fd_pr__nfet_01v8     w=10    l=0.35  ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw2    nt2    g2     nt1    vss   sky130_fd_pr__nfet_01v8     w=10    l=0.35  ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw1    nt1    g1     nt0    vss   sky130_fd_pr__nfet_01v8     w=10    l=0.35  ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsw0    nt0    g0     vss    vss   sky130_fd_pr__nfet_01v8     w=10    l=0.35  ad=2.9 as=2.9 pd=20.58 ps=20.58   $ Ron 250 Ohm at ss 0 C
+xsw0    nt0    g0     vss    vss   sky130_fd_pr__nfet_01v8     w=10    l=0.35  ad=2.9 as=2.9 pd=20.58 ps=20.58   $ Ron 3 % of a unit at ss 0 C
 
 xip4    g4     trim4  vdd    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.35  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin4    g4     trim4  vss    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
