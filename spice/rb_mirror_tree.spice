@@ -86,6 +86,7 @@ xnfsc    bias_fs_p  vcn      nfs      vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=
 * ============================================================================
 
 * Ten units beside the input unit; the switch opens the path while test_en is low.
+* rows typed out by tools/netlist_rows.py: test_mirror_units
 xt0_1    t0_m       iref     vss      vss  sky130_fd_pr__nfet_01v8     w=4    l=20   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt0_2    nt         iref     t0_m     vss  sky130_fd_pr__nfet_01v8     w=4    l=20   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt1_1    t1_m       iref     vss      vss  sky130_fd_pr__nfet_01v8     w=4    l=20   ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -106,6 +107,7 @@ xt8_1    t8_m       iref     vss      vss  sky130_fd_pr__nfet_01v8     w=4    l=
 xt8_2    nt         iref     t8_m     vss  sky130_fd_pr__nfet_01v8     w=4    l=20   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt9_1    t9_m       iref     vss      vss  sky130_fd_pr__nfet_01v8     w=4    l=20   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt9_2    nt         iref     t9_m     vss  sky130_fd_pr__nfet_01v8     w=4    l=20   ad=1.16 as=1.16 pd=8.58 ps=8.58
+* end of typed rows
 xtc      ntx        vcn      nt       vss  sky130_fd_pr__nfet_01v8_lvt w=40   l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
 xtsw     itest      test_en  ntx      vss  sky130_fd_pr__nfet_01v8     w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -143,6 +145,7 @@ cw_ncn_m    ncn_m    vss 1f
 cw_ncn      ncn      vss 1f
 cw_nfs_m    nfs_m    vss 1f
 cw_nfs      nfs      vss 1f
+* rows typed out by tools/netlist_rows.py: test_mirror_wires
 cw_t0_m     t0_m     vss 1f
 cw_t1_m     t1_m     vss 1f
 cw_t2_m     t2_m     vss 1f
@@ -153,6 +156,7 @@ cw_t6_m     t6_m     vss 1f
 cw_t7_m     t7_m     vss 1f
 cw_t8_m     t8_m     vss 1f
 cw_t9_m     t9_m     vss 1f
+* end of typed rows
 cw_nt       nt       vss 3f
 cw_ntx      ntx      vss 1f
 

@@ -54,6 +54,7 @@ xcsu    ns     vdd    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * Trimmed resistor, unit 7.2 kOhm
 * ============================================================================
 
+* rows typed out by tools/netlist_rows.py: resistor_string
 * R0, 47 units
 xr0_01 nr       r0_01    vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.3
 xr0_02 r0_01    r0_02    vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.3
@@ -143,6 +144,7 @@ xseg1_02 seg1_01  nt0      vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.3
 
 * Segment 0, 1 unit
 xseg0_01 nt0      vss      vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.3
+* end of typed rows
 
 * ============================================================================
 * Trim switches and inverters
