@@ -104,6 +104,17 @@ echo "itail_na = $&itail_na"
 let pair_vsd = v(xfs2.tail) - v(xfs2.fold_a)
 meas tran window_high_v find v(cm) when tail_ratio=0.95 fall=1
 meas tran window_low_v find v(cm) when pair_vsd=0.1 rise=1
+
+* Spare at each end of the window for inputs from 0.05 V to vdd - 0.05 V.
+* The floor is the larger of the window bottom and 0.07 V, where the
+* compressor's own output sink leaves saturation.
+meas tran out_low_v find v(vcp) at=$t_low
+meas tran out_high_v find v(vcp) at=$t_high
+let floor_v = max(window_low_v, 0.07)
+let top_spare_v = window_high_v - out_high_v
+let bottom_spare_v = out_low_v - floor_v
+echo "top_spare_v = $&top_spare_v"
+echo "bottom_spare_v = $&bottom_spare_v"
 .endc
 
 .end
