@@ -9,7 +9,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt_027C_1v20
 
-.PHONY: setup sim test gmid clean
+.PHONY: setup sim test gmid plots clean
 
 setup: $(VENV)/.installed
 
@@ -47,6 +47,15 @@ test: setup
 
 gmid: setup
 	$(PYTHON) gmid/tabulate.py
+
+# Datasheet plots, outside CI
+plots: setup
+	for corner in tt_027C_1v20 ss_000C_1v20 ff_070C_1v40; do \
+	  signoff sim signoff/railbuffer.toml compress --corner $$corner || exit 1; \
+	  rm -rf build/compress-$$corner; cp -r build/signoff/railbuffer.sim.compress/spec/compress/$$corner build/compress-$$corner; \
+	done
+	signoff sim signoff/railbuffer.toml loop --corner tt_027C_1v20
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

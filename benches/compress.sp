@@ -115,6 +115,9 @@ let top_spare_v = window_high_v - out_high_v
 let bottom_spare_v = out_low_v - floor_v
 echo "top_spare_v = $&top_spare_v"
 echo "bottom_spare_v = $&bottom_spare_v"
+
+* transfer and tail current for the datasheet plots
+wrdata transfer.txt v(vin) v(vcp) v(cm) itail
 .endc
 
 .end

@@ -63,6 +63,9 @@ end
 echo "ugb_khz = $&ugb_khz"
 echo "pm_deg = $&pm_deg"
 echo "gain_db = $&gain_db"
+
+* loop gain for the datasheet plots
+wrdata bode.txt mag phase
 .endc
 
 .end

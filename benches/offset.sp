@@ -17,6 +17,10 @@ rsrc   src    inp  1meg
 xdut   vdd 0 inp out trim4 trim3 trim2 trim1 trim0 test_en itest railbuffer
 cload  out    0   20p
 
+* Gear integration, because with trapezoidal steps one mismatch sample at
+* ff_070C_1v40 overshot the resistor string to 119 V at the end of the
+* supply ramp, where the resistor model runs away.
+.option method=gear
 .tran 0.5u 200u 0 1u
 .save v(out) v(inp) i(vdd)
 
