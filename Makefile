@@ -48,13 +48,16 @@ test: setup
 gmid: setup
 	$(PYTHON) gmid/tabulate.py
 
-# Datasheet plots, outside CI
+# Datasheet plots, outside CI. signoff sim exits non-zero on a missed row,
+# which does not stop a plot, so plots.py fails on a missing or short run
+# file instead.
 plots: setup
 	for corner in tt_027C_1v20 ss_000C_1v20 ff_070C_1v40; do \
-	  signoff sim signoff/railbuffer.toml compress --corner $$corner || exit 1; \
-	  rm -rf build/compress-$$corner; cp -r build/signoff/railbuffer.sim.compress/spec/compress/$$corner build/compress-$$corner; \
+	  rm -rf build/compress-$$corner; \
+	  signoff sim signoff/railbuffer.toml compress --corner $$corner; \
+	  cp -r build/signoff/railbuffer.sim.compress/spec/compress/$$corner build/compress-$$corner || exit 1; \
 	done
-	signoff sim signoff/railbuffer.toml loop --corner tt_027C_1v20
+	-signoff sim signoff/railbuffer.toml loop --corner tt_027C_1v20
 	$(PYTHON) doc/plots.py
 
 clean:
