@@ -29,10 +29,13 @@ schematic, and the whole ``signoff run signoff/railbuffer.toml`` of CI.
        compress bench sweeps the pair's common mode and prints the top
        (tail current 5 percent down) and the bottom (a pair device's
        source-drain voltage at 0.1 V), with the compressor's output range
-       and slopes. The present compressor does not yet fit the window at
-       ss_000C_1v20 (see the compressor note).
-     - compress bench at the three corners; follow, offset and loop at
-       ss_000C_1v20
+       and slopes. The project's compressor rows judge the slope and the
+       spare at each end. The present compressor does not yet fit the
+       window at tt_027C_1v20 and ss_000C_1v20, and its slope dips to
+       0.11 at ss_000C_1v20, so those rows are pending (see the
+       compressor note).
+     - compress bench and the compressor rows at the three corners;
+       follow, offset and loop at ss_000C_1v20
    * - 2
      - The reference current was off by the slope factor, so no code
        reached 100 nA at ss.
