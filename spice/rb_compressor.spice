@@ -18,7 +18,7 @@ xdpb  bias_p bias_p xdp_s vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.
 * Low chain: pfet, nfet and pfet followers
 * ============================================================================
 
-xfl1  vss   in    low1  vdd    sky130_fd_pr__pfet_01v8_lvt w=32   l=12   ad=9.28  as=9.28  pd=64.58  ps=64.58   $ low W/L keeps low2 alive at ff, area for 0.56 mV sigma(Vt)
+xfl1  vss   in    low1  vdd    sky130_fd_pr__pfet_01v8_lvt w=64   l=6    ad=18.56 as=18.56 pd=128.58 ps=128.58  $ W/L 10.7 holds low1 below vdd into the handover at ss, area for 0.56 mV sigma(Vt)
 xsl1a xsl1_s bias_p vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58  
 xsl1b low1   bias_p xsl1_s vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=20   ad=1.16  as=1.16  pd=8.58   ps=8.58  
 xfl2  vdd   low1  low2  vss    sky130_fd_pr__nfet_01v8_lvt w=40   l=4    ad=11.6  as=11.6  pd=80.58  ps=80.58 

@@ -20,24 +20,24 @@ figures below for inputs from 0.05 V to vdd - 0.05 V.
      - ff_070C_1v40
    * - least slope
      - at least 0.28
-     - 0.297
-     - 0.108
-     - 0.430
+     - 0.359
+     - 0.202
+     - 0.364
    * - slope at mid-rail
      - at least 0.35
-     - 0.395
-     - 0.271
-     - 0.474
+     - 0.441
+     - 0.357
+     - 0.505
    * - largest slope
      - at most 0.45 at ff
-     - 0.639
-     - 0.583
-     - 0.698
+     - 0.643
+     - 0.584
+     - 0.708
    * - output at 0.05 V and vdd - 0.05 V (V)
      -
-     - 0.207, 0.701
-     - 0.298, 0.714
-     - 0.148, 0.824
+     - 0.177, 0.701
+     - 0.267, 0.714
+     - 0.116, 0.824
    * - window top (V)
      -
      - 0.641
@@ -50,13 +50,13 @@ figures below for inputs from 0.05 V to vdd - 0.05 V.
      - 0.127
    * - spare at the floor (V)
      - at least 0.04
-     - 0.137
-     - 0.228
-     - 0.078
+     - 0.107
+     - 0.197
+     - 0.046
 
-The rows compressor_slope, compressor_slope_mid, compressor_slope_ff and
-compressor_top_spare of the project's configuration judge these figures,
-and the unmet ones stand on the pending list. At the top of the input range
+The rows compressor_slope, compressor_slope_ff and compressor_top_spare
+of the project's configuration are still missed at the corners shown, and
+compressor_slope_mid is met at all three. At the top of the input range
 both compressors drive the pair above its window, where the tail leaves
 saturation. The pair still works there with a lower tail current, so the
 follower, offset, loop and system rows are met at all three corners.
@@ -78,9 +78,31 @@ in each chain, and the budget allows six branches of 100 nA for both
 chains and the output. The four-stage low chain gives 0.40 to 0.45 and the
 high chain about 0.6, and the span grows with them.
 
-At ss_000C_1v20 the low chain's first pfet follower reaches vdd at an
-input near 0.7 V, before the high chain has risen to the same level, so the
-slope dips to 0.11 there.
+At ss_000C_1v20 the low chain's first pfet follower runs into its current
+source near vdd at an input of about 0.6 V, before the high chain has risen
+to the same level, so the slope dips to 0.20 near 0.77 V. The first
+follower is drawn 64/6, wide enough to hold that node off vdd for another
+50 mV of input. A wider one lowers the whole low chain, and the spare at
+the floor at ff_070C_1v40 (0.046 V) is what stops it.
+
+Two of the missed rows are held by other rows. The level spread is the
+first. The pfet_01v8_lvt source-gate voltage at 100 nA rises by about
+0.13 V from tt_027C_1v20 to ss_000C_1v20 and falls by 0.15 V at
+ff_070C_1v40, against about 0.04 V for either nfet. The window top moves
+with the pair's pfet, so it lies 0.11 V lower at ss. The low chain holds
+two pfet level shifts, so its output at 0.05 V lies 0.09 V higher at ss
+than at tt and 0.06 V lower at ff. A floor of 0.11 V at ff therefore puts
+the output at 0.05 V at 0.26 V or more at ss, and a span of at least
+0.31 V ends near 0.57 V, above the 0.49 V that the window top at ss
+allows. The top spare at ss needs a chain whose level tracks the pair's
+pfet, which no resizing gives.
+
+The loop gain is the second. At ff_070C_1v40 and a common mode of 1.3 V
+the loop gain is 60.3 dB against at least 60 dB, limited by the output
+stage near the rail, and it scales with the compressor slope there
+(0.68). A slope of 0.45 at that input would give about 56.7 dB, so
+compressor_slope_ff cannot be met while the loop gain row holds, unless
+the amplifier gains about 4 dB near the top of the range.
 
 Attempts
 ========
@@ -104,11 +126,80 @@ Attempts
 4. The high chain's pfet follower with its well on vdd, for a lower slope,
    raised that chain above the low chain at low input, and the least slope
    fell to 0.09 at tt_027C_1v20.
+5. The first follower at 128/3 lowered the low chain by 0.05 V. The floor
+   spare at ff_070C_1v40 fell to 0.024 V and the slope at 0.05 V to 0.25.
+   At 80/5 the floor spare was 0.038 V, and at 72/5.5 it was 0.042 V for
+   a least slope of 0.217 at ss_000C_1v20.
+6. The high chain's pfet follower at 1/8, to raise that chain by about
+   0.08 V, lifted its floor above the low chain at low input. The slope at
+   0.05 V fell to 0.03. At 2/3 the slope at vdd - 0.1 V at ss_000C_1v20
+   fell from 0.38 to 0.30, which would cut the loop bandwidth at the top of
+   the range below its limit.
+7. The high chain's output follower at 80/1 took over earlier. The least
+   slope at ss_000C_1v20 rose to 0.244, but the slope at 0.05 V fell to
+   0.28 at tt_027C_1v20 and the top spare there to -0.086 V.
+8. All pfet current sources and the bias_p diode at 12/40 instead of 4/40,
+   for more headroom under the first follower, lowered the least slope at
+   ss_000C_1v20 to 0.171.
+
+Attempts 5 to 8 were trial sweeps of the compressor alone on ideal bias
+currents of 101, 79 and 140 nA (the tree's outputs at code 13 at the three
+corners), which reproduce the compress bench within 1 mV.
 
 Status
 ======
 
-The design of record is the two-chain compressor of the figures above. A
+The design of record is the two-chain compressor of the figures above,
+with the first follower at 64/6. Against the previous 32/12 it raises the
+least slope at ss_000C_1v20 from 0.108 to 0.202 and the slope at mid-rail
+there from 0.271 to 0.357, and the rows below stay met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - tt_027C_1v20
+     - ss_000C_1v20
+     - ff_070C_1v40
+   * - offset sigma, 50 samples (offset)
+     - at most 6 mV
+     - 4.23 mV
+     -
+     -
+   * - least loop UGB (loop)
+     - at least 30 kHz
+     - 61.0 kHz
+     - 30.6 kHz
+     - 81.5 kHz
+   * - least phase margin (loop)
+     - at least 50 deg
+     - 61.2 deg
+     - 64.8 deg
+     - 54.2 deg
+   * - least loop gain (loop)
+     - at least 60 dB
+     - 66.3 dB
+     - 62.7 dB
+     - 60.3 dB
+   * - follower error (follow)
+     - at most 20 mV
+     - 0.32 mV
+     - 0.46 mV
+     - 0.64 mV
+   * - system error (system)
+     - at most 20 mV
+     - 0.32 mV
+     -
+     -
+   * - supply current (supply)
+     - at most 6 uA
+     - 4.72 uA
+     -
+     -
+
+The slope at vdd - 0.1 V is unchanged at every corner, so the loop rows at
+the top of the common-mode range keep their previous figures. A
 compressor that meets the budget needs more follower stages at lower
 current in each chain (the intermediate nodes carry only small gate
 capacitances) or a slope element that does not depend on the body factor.
