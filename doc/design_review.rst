@@ -75,9 +75,9 @@ schematic, and the whole ``signoff run signoff/railbuffer.toml`` of CI.
      - The output pole sat too close to the widest loop bandwidth at
        ff_070C_1v40.
      - moderate
-     - Output stage at 1.8 uA and Rz of about 350 kOhm (res_high_po). The
-       first cut with Rz near 200 kOhm gave 46.3 degrees at ff_070C_1v40
-       (see the loop note).
+     - Output stage at 1.8 uA, Rz of about 1.0 MOhm (res_high_po) and
+       Cc of 1.5 pF. The first cut with Rz near 200 kOhm gave 46.3 degrees
+       at ff_070C_1v40 (see the loop note).
      - loop bench at cm_frac 0, 0.5 and 1 at the three corners
    * - 7
      - The resistor's temperature coefficient was misread, and ngspice

@@ -14,27 +14,27 @@
 xmbn1a nb1    bias_n nbn1   vss    sky130_fd_pr__nfet_01v8      w=2    l=16   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xmbn1b nbn1   bias_n nbn2   vss    sky130_fd_pr__nfet_01v8      w=2    l=16   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xmbn1c nbn2   bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=2    l=16   ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmbn2  bias_n bias_n nb1    vss    sky130_fd_pr__nfet_01v8      w=20   l=0.5  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ sets the folding nodes near 0.15 V
+xmbn2  bias_n bias_n nb1    vss    sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58  ps=20.58   $ folding nodes at 0.17 to 0.23 V, low enough for the pair at 70 C
 
 * ============================================================================
 * Pfet bias diode on bias_p
 * ============================================================================
 
-xmbp   bias_p bias_p vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=3    l=4    ad=0.87  as=0.87  pd=6.58   ps=6.58   $ gm/ID 15, tail saturates at 85 mV
+xmbp   bias_p bias_p vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=12   l=8    ad=3.48  as=3.48  pd=24.58  ps=24.58   $ gm/ID 17
 
 * ============================================================================
 * Tail, 200 nA
 * ============================================================================
 
-xmt1   tail   bias_p vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=3    l=4    ad=0.87  as=0.87  pd=6.58   ps=6.58
-xmt2   tail   bias_p vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=3    l=4    ad=0.87  as=0.87  pd=6.58   ps=6.58
+xmt1   tail   bias_p vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=12   l=8    ad=3.48  as=3.48  pd=24.58  ps=24.58   $ long, holds its current down to 0.11 V at ss
+xmt2   tail   bias_p vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=12   l=8    ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * ============================================================================
 * Input pair
 * ============================================================================
 
-xm1    fold_a inp    tail   vdd    sky130_fd_pr__pfet_01v8_lvt  w=80   l=2.5  ad=23.2  as=23.2  pd=160.58 ps=160.58   $ lvt for headroom, sigma(Vt) 0.77 mV, gm/ID 22
-xm2    fold_b inn    tail   vdd    sky130_fd_pr__pfet_01v8_lvt  w=80   l=2.5  ad=23.2  as=23.2  pd=160.58 ps=160.58
+xm1    fold_a inp    tail   vdd    sky130_fd_pr__pfet_01v8_lvt  w=125  l=1.6  ad=36.25 as=36.25 pd=250.58 ps=250.58   $ lvt for headroom, sigma(Vt) 0.77 mV, gm/ID 24
+xm2    fold_b inn    tail   vdd    sky130_fd_pr__pfet_01v8_lvt  w=125  l=1.6  ad=36.25 as=36.25 pd=250.58 ps=250.58
 
 * ============================================================================
 * Folding sinks, 200 nA each
@@ -57,8 +57,8 @@ xm4b3  n4b2   bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=2    l=16   ad
 * Nfet cascodes
 * ============================================================================
 
-xm9    out    bias_n fold_a vss    sky130_fd_pr__nfet_01v8      w=20   l=0.5  ad=5.8   as=5.8   pd=40.58  ps=40.58
-xm10   mirror bias_n fold_b vss    sky130_fd_pr__nfet_01v8      w=20   l=0.5  ad=5.8   as=5.8   pd=40.58  ps=40.58
+xm9    out    bias_n fold_a vss    sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58  ps=20.58
+xm10   mirror bias_n fold_b vss    sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * ============================================================================
 * Pfet mirror load
@@ -77,9 +77,9 @@ xm6b   n6     mirror vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=7    l=14   ad
 * ============================================================================
 
 cw_nb1    nb1    vss 2f
-cw_tail   tail   vss 4f
-cw_fold_a fold_a vss 3f
-cw_fold_b fold_b vss 3f
+cw_tail   tail   vss 6f
+cw_fold_a fold_a vss 4f
+cw_fold_b fold_b vss 4f
 cw_mirror mirror vss 3f
 cw_nbn1   nbn1   vss 1f
 cw_nbn2   nbn2   vss 1f

@@ -38,8 +38,8 @@ xms18 out    bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=10   l=2    ad=
 * Compensation
 * ============================================================================
 
-xrz   in     comp   vss    sky130_fd_pr__res_high_po    w=0.35 l=375     $ about 350 kOhm
-xcc   comp   out           sky130_fd_pr__cap_mim_m3_1   w=31.6 l=31.6    $ 2.0 pF typical
+xrz   in     comp   vss    sky130_fd_pr__res_high_po    w=0.35 l=1000    $ about 1.0 MOhm, zero near the loop crossing
+xcc   comp   out           sky130_fd_pr__cap_mim_m3_1   w=27.4 l=27.4    $ 1.5 pF typical
 
 cw_comp   comp   vss 2f
 

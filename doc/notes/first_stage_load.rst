@@ -22,6 +22,9 @@ Fix
 ===
 
 The load is an uncascoded mirror of two 7/14 pfet_01v8_lvt devices in
-series on each side, and the pair's wells are at vdd. The measured window
-(compress bench, schematic) is -0.19 to 0.64 V at tt_027C_1v20,
--0.35 to 0.53 V at ss_000C_1v20 and -0.02 to 0.95 V at ff_070C_1v40.
+series on each side, and the pair's wells are at vdd. With the first
+80/2.5 pair and 3/4 tail the measured window (compress bench, schematic)
+was -0.19 to 0.64 V at tt_027C_1v20, -0.35 to 0.53 V at ss_000C_1v20 and
+-0.02 to 0.95 V at ff_070C_1v40. The present tail, pair and folding level,
+and the window they give, are in the note on the pair window top and
+slow-corner bandwidth.
