@@ -40,25 +40,27 @@ figures below for inputs from 0.05 V to vdd - 0.05 V.
      - 0.116, 0.824
    * - window top (V)
      -
-     - 0.641
-     - 0.527
-     - 0.951
+     - 0.795
+     - 0.671
+     - 1.135
    * - spare at the top (V)
      - at least 0.04
-     - -0.060
-     - -0.187
-     - 0.127
+     - 0.094
+     - -0.043
+     - 0.311
    * - spare at the floor (V)
      - at least 0.04
      - 0.107
      - 0.197
      - 0.046
 
-The rows compressor_slope, compressor_slope_ff and compressor_top_spare
-of the project's configuration are still missed at the corners shown, and
-compressor_slope_mid is met at all three. At the top of the input range
-both compressors drive the pair above its window, where the tail leaves
-saturation. The pair still works there with a lower tail current, so the
+The window tops are those of the resized first stage (see the window top
+note). The rows compressor_slope, compressor_slope_ff and
+compressor_top_spare of the project's configuration are still missed at
+the corners shown, and compressor_slope_mid is met at all three. At the
+top of the input range at ss_000C_1v20 both compressors drive the pair
+43 mV above its window, where the tail current has fallen by more than
+5 percent. The pair still works there with a lower tail current, so the
 follower, offset, loop and system rows are met at all three corners.
 
 The compressor also lacks the inverting common-source branch that the
@@ -89,18 +91,21 @@ Two of the missed rows are held by other rows. The level spread is the
 first. The pfet_01v8_lvt source-gate voltage at 100 nA rises by about
 0.13 V from tt_027C_1v20 to ss_000C_1v20 and falls by 0.15 V at
 ff_070C_1v40, against about 0.04 V for either nfet. The window top moves
-with the pair's pfet, so it lies 0.11 V lower at ss. The low chain holds
-two pfet level shifts, so its output at 0.05 V lies 0.09 V higher at ss
-than at tt and 0.06 V lower at ff. A floor of 0.11 V at ff therefore puts
-the output at 0.05 V at 0.26 V or more at ss, and a span of at least
-0.31 V ends near 0.57 V, above the 0.49 V that the window top at ss
-allows. The top spare at ss needs a chain whose level tracks the pair's
-pfet, which no resizing gives.
+with the pair's pfet, so it lies 0.12 V lower at ss than at tt. The low
+chain holds two pfet level shifts, so its output at 0.05 V lies 0.09 V
+higher at ss than at tt and 0.06 V lower at ff. A floor of 0.11 V at ff
+therefore puts the output at 0.05 V at 0.26 V or more at ss. A span of
+0.31 V would then end near 0.57 V, inside the 0.63 V that the window top
+at ss allows, but the high chain's slope of about 0.58 at ss takes the
+output to 0.71 V. With the high chain's output follower a regular-threshold
+nfet, the output at vdd - 0.05 V at ss fell to 0.61 V, but the high chain
+then took over only after the low chain had stopped, and the least slope
+at ss fell to 0.04 (trial sweep of the compressor alone).
 
 The loop gain is the second. At ff_070C_1v40 and a common mode of 1.3 V
-the loop gain is 60.3 dB against at least 60 dB, limited by the output
+the loop gain is 60.5 dB against at least 60 dB, limited by the output
 stage near the rail, and it scales with the compressor slope there
-(0.68). A slope of 0.45 at that input would give about 56.7 dB, so
+(0.68). A slope of 0.45 at that input would give about 56.9 dB, so
 compressor_slope_ff cannot be met while the loop gain row holds, unless
 the amplifier gains about 4 dB near the top of the range.
 
@@ -152,7 +157,9 @@ Status
 The design of record is the two-chain compressor of the figures above,
 with the first follower at 64/6. Against the previous 32/12 it raises the
 least slope at ss_000C_1v20 from 0.108 to 0.202 and the slope at mid-rail
-there from 0.271 to 0.357, and the rows below stay met.
+there from 0.271 to 0.357. With the resized first stage and output stage,
+the rows below are met (schematic, single-bench runs of
+``signoff sim signoff/railbuffer.toml BENCH --corner CORNER``).
 
 .. list-table::
    :header-rows: 1
@@ -163,44 +170,32 @@ there from 0.271 to 0.357, and the rows below stay met.
      - ss_000C_1v20
      - ff_070C_1v40
    * - offset sigma, 50 samples (offset)
-     - at most 6 mV
-     - 4.23 mV
-     -
-     -
+     - at most 6 mV, judged at tt
+     - 4.22 mV
+     - 5.17 mV
+     - 3.77 mV
    * - least loop UGB (loop)
      - at least 30 kHz
-     - 61.0 kHz
-     - 30.6 kHz
-     - 81.5 kHz
+     - 97.1 kHz
+     - 58.6 kHz
+     - 122.4 kHz
    * - least phase margin (loop)
      - at least 50 deg
-     - 61.2 deg
-     - 64.8 deg
-     - 54.2 deg
+     - 65.4 deg
+     - 68.7 deg
+     - 59.1 deg
    * - least loop gain (loop)
      - at least 60 dB
-     - 66.3 dB
-     - 62.7 dB
-     - 60.3 dB
-   * - follower error (follow)
-     - at most 20 mV
-     - 0.32 mV
-     - 0.46 mV
-     - 0.64 mV
+     - 66.9 dB
+     - 65.5 dB
+     - 60.5 dB
    * - system error (system)
      - at most 20 mV
      - 0.32 mV
-     -
-     -
-   * - supply current (supply)
-     - at most 6 uA
-     - 4.72 uA
-     -
-     -
+     - 0.22 mV
+     - 0.57 mV
 
-The slope at vdd - 0.1 V is unchanged at every corner, so the loop rows at
-the top of the common-mode range keep their previous figures. A
-compressor that meets the budget needs more follower stages at lower
+A compressor that meets the budget needs more follower stages at lower
 current in each chain (the intermediate nodes carry only small gate
 capacitances) or a slope element that does not depend on the body factor.
 Either is a new design of the block, and its offset must stay inside the

@@ -62,20 +62,20 @@ and its other figures are printed for information.
 
 | Row (bench) | Limit | tt_027C_1v20 | ss_000C_1v20 | ff_070C_1v40 |
 |---|---|---|---|---|
-| supply_current, uA (supply) | at most 6, tt | 4.70 | 3.64 | 6.50 |
-| follower_error, mV (follow) | at most 20 | 0.32 | 0.87 | 0.54 |
-| offset_sigma, mV, 50 samples (offset) | at most 6, tt | 4.68 | 6.53 | 3.85 |
-| loop_ugb, kHz, least of cm_frac 0, 0.5, 1 (loop) | at least 30 | 60.5 | 30.6 | 87.5 |
-| loop_pm, deg, least (loop) | at least 50 | 59.5 | 64.4 | 52.9 |
-| loop_gain, dB, least (loop) | at least 60, stretch | 66.3 | 62.7 | 60.3 |
+| supply_current, uA (supply) | at most 6, tt | 4.72 | 3.68 | 6.56 |
+| follower_error, mV (follow) | at most 20 | 0.32 | 0.40 | 0.64 |
+| offset_sigma, mV, 50 samples (offset) | at most 6, tt | 4.22 | 5.17 | 3.77 |
+| loop_ugb, kHz, least of cm_frac 0, 0.5, 1 (loop) | at least 30 | 97.1 | 58.6 | 122.4 |
+| loop_pm, deg, least (loop) | at least 50 | 65.4 | 68.7 | 59.1 |
+| loop_gain, dB, least (loop) | at least 60, stretch | 66.9 | 65.5 | 60.5 |
 | startup, us (startup) | at most 200 | 20.4 | 21.6 | 18.4 |
 | settled Iref at code 13, nA (startup) | none | 99.7 | 78.8 | 134.8 |
-| system_typical and system, mV (system) | at most 20 | 0.28 | 0.72 | 0.60 |
-| compressor_slope (compress) | at least 0.28 | 0.297 | 0.108 | 0.430 |
-| compressor_slope_mid (compress) | at least 0.35 | 0.395 | 0.271 | 0.474 |
-| compressor_slope_ff (compress) | at most 0.45, ff | 0.639 | 0.583 | 0.698 |
-| compressor_top_spare, V (compress) | at least 0.04 | -0.060 | -0.187 | 0.127 |
-| compressor_bottom_spare, V (compress) | at least 0.04 | 0.137 | 0.228 | 0.078 |
+| system_typical and system, mV (system) | at most 20 | 0.32 | 0.22 | 0.57 |
+| compressor_slope (compress) | at least 0.28 | 0.359 | 0.202 | 0.364 |
+| compressor_slope_mid (compress) | at least 0.35 | 0.441 | 0.357 | 0.505 |
+| compressor_slope_ff (compress) | at most 0.45, ff | 0.643 | 0.584 | 0.708 |
+| compressor_top_spare, V (compress) | at least 0.04 | 0.094 | -0.043 | 0.311 |
+| compressor_bottom_spare, V (compress) | at least 0.04 | 0.107 | 0.197 | 0.046 |
 | iref_trim, trim_yield, model_follow | | not built | not built | not built |
 
 The supply current is the largest settled value with the input stepped
@@ -128,15 +128,18 @@ the production trim procedure, the Python model, the drawn cells of
 rb_reference and rb_mirror_tree, three planted faults, the crossing runs,
 and the compressor.
 
-The compressor misses its transfer budget at ss_000C_1v20 and
-ff_070C_1v40, and its output runs above the pair's window top at high
-input at tt_027C_1v20 and ss_000C_1v20. The pair still works there with a
-lower tail current, so every built row of the specification is met
-where it is judged. Two figures printed for information miss the limit of
-a row judged at tt_027C_1v20 only: the offset sigma at ss_000C_1v20
-(6.53 mV against 6 mV) and the untrimmed supply current at ff_070C_1v40
-(6.50 uA against 6 uA). The inverting common-source branch that the
-specification names is not in the compressor, because the form tried
-starved the compressor's output sink at high input. Both are described,
-with the attempts so far, in the compressor's design note under
-doc/notes/.
+The compressor misses part of its transfer budget. Its slope dips to 0.20
+at ss_000C_1v20 where the low follower chain hands over to the high one,
+its largest slope at ff_070C_1v40 is 0.71 against 0.45, and at high input
+at ss_000C_1v20 its output runs 43 mV above the pair's window top. The
+pair still works there with a lower tail current, so every built row of
+the specification is met where it is judged. The untrimmed supply current
+at ff_070C_1v40 (6.56 uA) is above 6 uA, and is printed for information
+because the row is judged at tt_027C_1v20 only. The inverting
+common-source branch that the specification names is not in the
+compressor, because the form tried starved the compressor's output sink at
+high input. Both are described, with the attempts so far, in the
+compressor's design note under doc/notes/. Trial runs at some crossings
+of the corners found a loop bandwidth below 30 kHz (sf, 0 C, 1.2 V) and a
+window bottom above the compressor's floor (fs, 70 C, 1.2 V). They are on
+the pending list, and the crossing runs are not part of the project yet.
