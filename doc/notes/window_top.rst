@@ -79,7 +79,9 @@ CORNER`` (schematic) is given in the next table.
 
 The loop bench (``signoff sim signoff/railbuffer.toml loop --corner
 CORNER``, schematic) gives the figures below, as unity-gain frequency,
-phase margin and DC gain at cm_frac 0, 0.5 and 1.
+phase margin and DC gain at cm_frac 0, 0.5 and 1. They were taken with the
+compressor's first follower at 32/12, and the figures with the present
+compressor are in the compressor note.
 
 .. list-table::
    :header-rows: 1
