@@ -15,6 +15,7 @@ xmp   out    in     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=15   l=1    ad=
 * ============================================================================
 
 xmd   bias_n bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=10   l=2    ad=2.9   as=2.9   pd=20.58  ps=20.58
+* rows typed out by tools/netlist_rows.py: sink_units
 xms1  out    bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=10   l=2    ad=2.9   as=2.9   pd=20.58  ps=20.58
 xms2  out    bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=10   l=2    ad=2.9   as=2.9   pd=20.58  ps=20.58
 xms3  out    bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=10   l=2    ad=2.9   as=2.9   pd=20.58  ps=20.58
@@ -33,6 +34,7 @@ xms15 out    bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=10   l=2    ad=
 xms16 out    bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=10   l=2    ad=2.9   as=2.9   pd=20.58  ps=20.58
 xms17 out    bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=10   l=2    ad=2.9   as=2.9   pd=20.58  ps=20.58
 xms18 out    bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=10   l=2    ad=2.9   as=2.9   pd=20.58  ps=20.58
+* end of typed rows
 
 * ============================================================================
 * Compensation

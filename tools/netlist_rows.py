@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# netlist_rows.py    types out the repeated rows of two netlists
+# netlist_rows.py    types out the repeated rows of three netlists
 # ----------------------------------------------------------------------------
-"""Rewrites the marked row groups of rb_reference and rb_mirror_tree.
+"""Rewrites the marked row groups of rb_reference, rb_mirror_tree and rb_output_stage.
 
 Each group sits between a line '* rows typed out by tools/netlist_rows.py: NAME'
 and a line '* end of typed rows'. Everything else in the files is hand-written.
@@ -63,10 +63,24 @@ def test_mirror_wires():
     return [f"cw_t{i}_m     t{i}_m     vss 1f" for i in range(TEST_UNITS)]
 
 
+# ============================================================================
+# Sink load of rb_output_stage
+# ============================================================================
+
+SINK_UNITS = 18
+SINK_UNIT = "sky130_fd_pr__nfet_01v8      w=10   l=2    ad=2.9   as=2.9   pd=20.58  ps=20.58"
+
+
+def sink_units():
+    """Eighteen copies of the bias diode xmd in parallel on out."""
+    return [f"{f'xms{i + 1}':<6}out    bias_n vss    vss    {SINK_UNIT}" for i in range(SINK_UNITS)]
+
+
 GROUPS = {
     "resistor_string": ("spice/rb_reference.spice", resistor_string),
     "test_mirror_units": ("spice/rb_mirror_tree.spice", test_mirror_units),
     "test_mirror_wires": ("spice/rb_mirror_tree.spice", test_mirror_wires),
+    "sink_units": ("spice/rb_output_stage.spice", sink_units),
 }
 
 # ============================================================================
