@@ -2,13 +2,71 @@
 Compressor slope and window fit
 =====================================
 
-Failure
-=======
+1. Design
+=========
 
-The compressor does not meet its transfer budget (architecture, section
-4.2) at every corner. The compress bench (schematic, runs of the form
-``signoff sim signoff/railbuffer.toml compress --corner CORNER``) gives the
-figures below for inputs from 0.05 V to vdd - 0.05 V.
+The compressor is built from two source-follower chains whose nfet output
+followers share one 100 nA sink, so the higher chain sets the output. The
+low chain (pfet, nfet and pfet followers) carries inputs from 0 V up to
+where its first follower runs into its current source. The high chain (an
+nfet follower and a pfet follower) carries the rest of the range up to vdd.
+
+The well of the high chain's pfet follower xfh2 is tied to low1, the
+source of the low chain's first follower. While the low chain tracks the
+input, that well moves with the input and xfh2 has a gain close to one, so
+the high chain rises faster than the low chain and overtakes it before the
+low chain stalls. Once low1 reaches vdd the body effect returns and the
+slope near vdd falls. The well stays at least 21 mV above high2 over the
+whole input range at every corner (trial sweeps), so the junction is never
+forward biased.
+
+The compressor uses six branches besides its two bias diodes, as listed
+below. The currents are those at tt_027C_1v20 with 101 nA on each bias
+input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Follower
+     - Current source
+     - Current (nA)
+   * - low1
+     - xfl1, pfet_01v8_lvt 120/4
+     - xsl1a, xsl1b, 3/20 in series
+     - 75
+   * - low2
+     - xfl2, nfet_01v8 200/1
+     - xsl2, 4/20
+     - 100
+   * - low3
+     - xfl3, pfet_01v8_lvt 100/2
+     - xsl3a, xsl3b, 3/20 in series
+     - 75
+   * - high1
+     - xfh1, nfet_01v8_lvt 8/5
+     - xsh1, 4/20
+     - 100
+   * - high2
+     - xfh2, pfet_01v8_lvt 6/2, well on low1
+     - xsh2a, xsh2b, 4/20 in series
+     - 100
+   * - out
+     - xol, nfet_01v8 80/1, and xoh, nfet_01v8_lvt 80/1
+     - xso, 4/20
+     - 100
+
+The six branches draw at most 0.55 uA at tt_027C_1v20 over the whole
+input range, against 0.60 uA for the previous sizing. The regular-Vt xfl2
+lowers the low chain so that the high chain takes over in time, and the
+wide xfl1 holds low1 below vdd up to the handover at ss_000C_1v20.
+
+2. Transfer
+===========
+
+The compress bench (schematic, ``signoff sim signoff/railbuffer.toml
+compress --corner CORNER``) gives the figures below for inputs from 0.05 V
+to vdd - 0.05 V.
 
 .. list-table::
    :header-rows: 1
@@ -20,112 +78,215 @@ figures below for inputs from 0.05 V to vdd - 0.05 V.
      - ff_070C_1v40
    * - least slope
      - at least 0.28
-     - 0.359
-     - 0.202
-     - 0.364
+     - 0.326
+     - 0.333
+     - 0.327
    * - slope at mid-rail
      - at least 0.35
-     - 0.441
-     - 0.357
-     - 0.505
+     - 0.466
+     - 0.409
+     - 0.536
    * - largest slope
      - at most 0.45 at ff
-     - 0.643
-     - 0.584
-     - 0.708
-   * - output at 0.05 V and vdd - 0.05 V (V)
+     - 0.593
+     - 0.509
+     - 0.685
+   * - output at 0.05 V (V)
      -
-     - 0.177, 0.701
-     - 0.267, 0.714
-     - 0.116, 0.824
-   * - window top (V)
+     - 0.171
+     - 0.250
+     - 0.120
+   * - output at vdd - 0.05 V (V)
      -
-     - 0.795
-     - 0.671
-     - 1.135
+     - 0.697
+     - 0.711
+     - 0.827
    * - spare at the top (V)
      - at least 0.04
-     - 0.094
-     - -0.043
-     - 0.311
+     - 0.099
+     - -0.041
+     - 0.308
    * - spare at the floor (V)
      - at least 0.04
-     - 0.107
-     - 0.197
-     - 0.046
+     - 0.101
+     - 0.180
+     - 0.050
 
-The window tops are those of the resized first stage (see the window top
-note). The rows compressor_slope, compressor_slope_ff and
-compressor_top_spare of the project's configuration are still missed at
-the corners shown, and compressor_slope_mid is met at all three. At the
-top of the input range at ss_000C_1v20 both compressors drive the pair
-43 mV above its window, where the tail current has fallen by more than
-5 percent. The pair still works there with a lower tail current, so the
-follower, offset, loop and system rows are met at all three corners.
+The rows compressor_slope, compressor_slope_mid and
+compressor_bottom_spare are met at all three corners. The rows
+compressor_top_spare (at ss_000C_1v20) and compressor_slope_ff are still
+missed. At ss_000C_1v20 the least slope lies near 0.78 V, where the chains
+hand over, and has risen from 0.202 with the previous sizing to 0.333. At
+the other two corners it lies at 0.05 V.
 
-The compressor also lacks the inverting common-source branch that the
-specification names. It is built from a low chain (pfet, nfet and pfet
-followers) and a high chain (an nfet follower and a pfet follower with its
-well on its source), whose nfet output followers share one 100 nA sink, so
-the higher chain sets the output.
+3. Rows still missed
+====================
 
-Cause
-=====
+3.1 Spare at the top at ss_000C_1v20
+------------------------------------
 
-A weak-inversion follower with its body on a rail has a gain of about
-1/n. Trial sweeps of single followers at 100 nA gave 0.75 to 0.83 for
-nfet_01v8 across the input range at tt_027C_1v20 and ss_000C_1v20. A slope
-near 0.30 therefore needs five follower stages from the input to the output
-in each chain, and the budget allows six branches of 100 nA for both
-chains and the output. The four-stage low chain gives 0.40 to 0.45 and the
-high chain about 0.6, and the span grows with them.
+At the top of the input range at ss_000C_1v20 both compressors drive the
+pair 41 mV above its window top, where the tail current has fallen by more
+than 5 percent. The pair still works there with a lower tail current, so
+the follower, offset, loop and system rows are met.
 
-At ss_000C_1v20 the low chain's first pfet follower runs into its current
-source near vdd at an input of about 0.6 V, before the high chain has risen
-to the same level, so the slope dips to 0.20 near 0.77 V. The first
-follower is drawn 64/6, wide enough to hold that node off vdd for another
-50 mV of input. A wider one lowers the whole low chain, and the spare at
-the floor at ff_070C_1v40 (0.046 V) is what stops it.
+The level spread between corners prevents a fix with four follower stages.
+Trial operating points of single followers at 50 nA (20/2, source near
+mid-rail) give the source-gate voltages below.
 
-Two of the missed rows are held by other rows. The level spread is the
-first. The pfet_01v8_lvt source-gate voltage at 100 nA rises by about
-0.13 V from tt_027C_1v20 to ss_000C_1v20 and falls by 0.15 V at
-ff_070C_1v40, against about 0.04 V for either nfet. The window top moves
-with the pair's pfet, so it lies 0.12 V lower at ss than at tt. The low
-chain holds two pfet level shifts, so its output at 0.05 V lies 0.09 V
-higher at ss than at tt and 0.06 V lower at ff. A floor of 0.11 V at ff
-therefore puts the output at 0.05 V at 0.26 V or more at ss. A span of
-0.31 V would then end near 0.57 V, inside the 0.63 V that the window top
-at ss allows, but the high chain's slope of about 0.58 at ss takes the
-output to 0.71 V. With the high chain's output follower a regular-threshold
-nfet, the output at vdd - 0.05 V at ss fell to 0.61 V, but the high chain
-then took over only after the low chain had stopped, and the least slope
-at ss fell to 0.04 (trial sweep of the compressor alone).
+.. list-table::
+   :header-rows: 1
 
-The loop gain is the second. At ff_070C_1v40 and a common mode of 1.3 V
-the loop gain is 60.5 dB against at least 60 dB, limited by the output
-stage near the rail, and it scales with the compressor slope there
-(0.68). A slope of 0.45 at that input would give about 56.9 dB, so
-compressor_slope_ff cannot be met while the loop gain row holds, unless
-the amplifier gains about 4 dB near the top of the range.
+   * - Device
+     - tt_027C_1v20 (V)
+     - ss_000C_1v20 (V)
+     - ff_070C_1v40 (V)
+   * - pfet_01v8_lvt, well on vdd
+     - 0.434
+     - 0.549
+     - 0.325
+   * - pfet_01v8, well on vdd
+     - 0.867
+     - 0.922
+     - 0.828
+   * - nfet_01v8_lvt
+     - 0.387
+     - 0.427
+     - 0.332
+   * - nfet_01v8
+     - 0.490
+     - 0.529
+     - 0.434
 
-Attempts
-========
+Each pfet_01v8_lvt level shift moves by about 0.22 V from ss to ff and each
+nfet shift by about 0.10 V, so the output at 0.05 V lies 0.13 V higher at
+ss than at ff (0.250 and 0.120 V). Trial sweeps of the previous sizing at
+27 C put 0.13 V of its 0.15 V spread on the process corner and the rest on
+temperature. The floor row at
+ff_070C_1v40 needs at least 0.11 V there, which puts the output at 0.05 V
+at about 0.24 V or more at ss_000C_1v20. A chain of four body-effect
+stages has a slope of 0.41 to 0.46 over the lower half of the input at ss.
+With at least 0.28 over the upper half, the output at vdd - 0.05 V is at
+least about 0.24 + 0.55 x 0.43 + 0.55 x 0.28 = 0.63 V, which is the limit
+itself (0.671 - 0.04 V) and leaves nothing for the handover. A fifth stage
+needs another pfet and nfet level shift, which adds about 0.1 V of spread.
+A regular-Vt pfet matches the nfet spread, but its source-gate voltage of
+0.83 to 0.92 V does not fit a 1.2 V supply (attempt 11).
+
+3.2 Largest slope at ff_070C_1v40
+---------------------------------
+
+At ff_070C_1v40 and a common mode of 1.3 V the loop gain is 60.1 dB
+against at least 60 dB (stretch row), limited by the output stage near the
+rail, and it scales with the compressor slope there. That slope is 0.644
+(trial sweep), and the largest slope, 0.685, lies a little lower in the
+input range. A slope
+of 0.45 at that input would give about 57 dB, so compressor_slope_ff
+cannot be met while the loop gain row holds, unless the amplifier gains
+about 3 dB near the top of the range.
+
+3.3 Inverting branch
+--------------------
+
+The specification names an inverting common-source branch, which the
+compressor does not contain. The form of the reference design starved the
+compressor's output sink at high input (attempts 2 and 3).
+
+4. Other rows
+=============
+
+The rows below are met with the present compressor (schematic,
+single-bench runs of ``signoff sim signoff/railbuffer.toml BENCH --corner
+CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - tt_027C_1v20
+     - ss_000C_1v20
+     - ff_070C_1v40
+   * - offset sigma, 50 samples (offset)
+     - at most 6 mV, judged at tt
+     - 3.40 mV
+     - 4.12 mV
+     - 3.00 mV
+   * - least loop UGB (loop)
+     - at least 30 kHz
+     - 84.9 kHz
+     - 70.1 kHz
+     - 109.1 kHz
+   * - least phase margin (loop)
+     - at least 50 deg
+     - 65.7 deg
+     - 69.1 deg
+     - 59.4 deg
+   * - least loop gain (loop)
+     - at least 60 dB, stretch
+     - 66.4 dB
+     - 66.7 dB
+     - 60.1 dB
+   * - follower error (follow)
+     - at most 20 mV
+     - 0.35 mV
+     - 0.26 mV
+     - 0.71 mV
+   * - system error (system)
+     - at most 20 mV
+     - 0.35 mV
+     - 0.20 mV
+     - 0.68 mV
+   * - supply current (supply)
+     - at most 6 uA, judged at tt
+     - 4.64 uA
+     - 3.64 uA
+     - 6.48 uA
+
+The loop bench gives the unity-gain frequency, phase margin and DC gain at
+cm_frac 0, 0.5 and 1 listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ugb_khz
+     - pm_deg
+     - gain_db
+   * - tt_027C_1v20
+     - 84.9, 119.3, 109.5
+     - 66.8, 65.7, 82.5
+     - 75.5, 84.8, 66.4
+   * - ss_000C_1v20
+     - 76.5, 81.0, 70.1
+     - 69.1, 72.6, 88.1
+     - 77.6, 83.5, 66.7
+   * - ff_070C_1v40
+     - 109.1, 177.1, 153.8
+     - 59.4, 61.6, 77.3
+     - 65.9, 80.0, 60.1
+
+The higher slope near vdd at ss_000C_1v20 (0.43 against 0.38 before)
+raises the least bandwidth there from 58.6 to 70.1 kHz. The offset falls
+from 4.22 to 3.40 mV at tt_027C_1v20 because the slope at mid-rail is
+higher and xfl1 has a larger gate area.
+
+5. Attempts
+===========
 
 1. The first follower was enlarged to 32/12 to cut the compressors'
    mismatch. The offset sigma at ss_000C_1v20 moved from 6.85 to 6.53 mV
    (offset bench), and the transfer did not change.
 2. The inverting branch of the reference design (Low-Voltage Rail-to-Rail
    CMOS Operational Amplifier Design, section 3.2) was tried with its
-   pfet pair on the input. A pfet source of 100 nA feeds two pfet followers,
-   one into ground and one into an nfet diode whose gate sets the output
-   sink. Once the source saturates at high input, the sink current falls
-   with the input and the output rises. In three sizings the least sink
-   current was 1 to 6 pA at ss_000C_1v20 and 1.4 to 3.9 nA at
-   ff_070C_1v40, and the largest slope rose to 0.73. The sink sets the pole of the compressor in
-   the loop on the pair's gate, so the branch cannot run there. These were
-   trial sweeps of the compressor alone on ideal 100 nA bias currents, a
-   deck not kept in the project.
+   pfet pair on the input. A pfet source of 100 nA feeds two pfet
+   followers, one into ground and one into an nfet diode whose gate sets
+   the output sink. Once the source saturates at high input, the sink
+   current falls with the input and the output rises. In three sizings the
+   least sink current was 1 to 6 pA at ss_000C_1v20 and 1.4 to 3.9 nA at
+   ff_070C_1v40, and the largest slope rose to 0.73. The sink sets the pole
+   of the compressor in the loop on the pair's gate, so the branch cannot
+   run there.
 3. The same branch driven from the low chain's nfet follower never reached
    its inverting range, and the slope fell to zero above 0.8 V.
 4. The high chain's pfet follower with its well on vdd, for a lower slope,
@@ -138,65 +299,48 @@ Attempts
 6. The high chain's pfet follower at 1/8, to raise that chain by about
    0.08 V, lifted its floor above the low chain at low input. The slope at
    0.05 V fell to 0.03. At 2/3 the slope at vdd - 0.1 V at ss_000C_1v20
-   fell from 0.38 to 0.30, which would cut the loop bandwidth at the top of
-   the range below its limit.
+   fell from 0.38 to 0.30.
 7. The high chain's output follower at 80/1 took over earlier. The least
    slope at ss_000C_1v20 rose to 0.244, but the slope at 0.05 V fell to
    0.28 at tt_027C_1v20 and the top spare there to -0.086 V.
 8. All pfet current sources and the bias_p diode at 12/40 instead of 4/40,
    for more headroom under the first follower, lowered the least slope at
    ss_000C_1v20 to 0.171.
+9. The two chains were merged at an internal node (two nfet followers on
+   one sink) followed by a shared pfet and nfet follower, in six branches.
+   Both paths then had four body-effect stages, and the largest slope at
+   ff_070C_1v40 fell to 0.446. The high path's constant at low input lay
+   level with the low path, so the slope at 0.05 V fell to 0.11 at
+   ss_000C_1v20, and the shared pfet follower ran into its source near vdd
+   at ss. The least slope at ss was 0.08 and the floor spare at ff
+   -0.004 V.
+10. A seventh branch gated the high path. An nfet on the input feeds a pfet
+    diode, copied four times into the drain of the high path's output
+    follower, which starves that follower below about 0.4 V of input. This
+    removed the high path's constant at low input (slope at 0.05 V back to
+    0.40 at tt_027C_1v20 and 0.43 at ss_000C_1v20) and allowed the well of
+    xfh2 on vdd. Random searches of
+    200 to 300 sizings each, on the merged and on the present topology,
+    found no sizing that met the top spare at ss_000C_1v20, the floor spare
+    at ff_070C_1v40 and the least slope together. Where the high chain
+    starts below the low chain the gate does not change the transfer
+    (trial sweeps with and without it), so the present design has none.
+    Note that a single 8/2 copy against a 2/2 diode gave about half the
+    intended current at ss, because the two widths fall in different model
+    bins.
+11. xfl3 as a regular-Vt pfet (200/1) in the previous sizing cut the
+    spread of the output at 0.05 V between ss_000C_1v20 and ff_070C_1v40
+    from 0.151 to 0.046 V, but raised the floor spare to 0.46 V at ss and
+    0.42 V at ff.
+12. The first two low-chain followers at 50 nA (xfl1 at 80/4) gave a phase
+    margin of 47.9 deg at ff_070C_1v40 and cm_frac 0 and 53.6 deg at
+    tt_027C_1v20 (loop bench). The gates of xfl2 and xfl3 load those
+    nodes, so they were kept at 75 to 100 nA.
+13. With xfl1 at 80/4 and the currents of the present design, the slope
+    near vdd at ff_070C_1v40 was 0.636 and the loop gain at cm_frac 1
+    59.97 dB (loop bench). At 120/4 it is 0.644 and 60.09 dB.
 
-Attempts 5 to 8 were trial sweeps of the compressor alone on ideal bias
+Attempts 5 to 11 were trial sweeps of the compressor alone on ideal bias
 currents of 101, 79 and 140 nA (the tree's outputs at code 13 at the three
-corners), which reproduce the compress bench within 1 mV.
-
-Status
-======
-
-The design of record is the two-chain compressor of the figures above,
-with the first follower at 64/6. Against the previous 32/12 it raises the
-least slope at ss_000C_1v20 from 0.108 to 0.202 and the slope at mid-rail
-there from 0.271 to 0.357. With the resized first stage and output stage,
-the rows below are met (schematic, single-bench runs of
-``signoff sim signoff/railbuffer.toml BENCH --corner CORNER``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (bench)
-     - Limit
-     - tt_027C_1v20
-     - ss_000C_1v20
-     - ff_070C_1v40
-   * - offset sigma, 50 samples (offset)
-     - at most 6 mV, judged at tt
-     - 4.22 mV
-     - 5.17 mV
-     - 3.77 mV
-   * - least loop UGB (loop)
-     - at least 30 kHz
-     - 97.1 kHz
-     - 58.6 kHz
-     - 122.4 kHz
-   * - least phase margin (loop)
-     - at least 50 deg
-     - 65.4 deg
-     - 68.7 deg
-     - 59.1 deg
-   * - least loop gain (loop)
-     - at least 60 dB
-     - 66.9 dB
-     - 65.5 dB
-     - 60.5 dB
-   * - system error (system)
-     - at most 20 mV
-     - 0.32 mV
-     - 0.22 mV
-     - 0.57 mV
-
-A compressor that meets the budget needs more follower stages at lower
-current in each chain (the intermediate nodes carry only small gate
-capacitances) or a slope element that does not depend on the body factor.
-Either is a new design of the block, and its offset must stay inside the
-offset row because every follower's threshold error reaches the output.
+corners), which reproduce the compress bench within 1 mV. Attempts 2 and 3
+used ideal 100 nA bias currents. These decks are not kept in the project.

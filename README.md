@@ -40,7 +40,7 @@ The signal and bias paths are shown below.
 |---|---|---|
 | rb_reference | spice/rb_reference.spice | weak-inversion beta multiplier on res_xhigh_po, start-up branch, 5-bit binary trim of the resistor |
 | rb_mirror_tree | spice/rb_mirror_tree.spice | cascoded 100 nA bias outputs and the 1:10 test mirror |
-| rb_compressor | spice/rb_compressor.spice | low and high source-follower chains sharing one output sink; the inverting common-source branch is not in it yet (section 5) |
+| rb_compressor | spice/rb_compressor.spice | low and high source-follower chains sharing one output sink, with the high chain's pfet well on the low chain's first node; the inverting common-source branch is not in it yet (section 5) |
 | rb_first_stage | spice/rb_first_stage.spice | pfet-input folded cascode |
 | rb_output_stage | spice/rb_output_stage.spice | class-A common-source stage with Miller Cc and zero resistor Rz |
 | railbuffer | spice/railbuffer.spice | top cell |
@@ -63,20 +63,20 @@ and its other figures are printed for information.
 
 | Row (bench) | Limit | tt_027C_1v20 | ss_000C_1v20 | ff_070C_1v40 |
 |---|---|---|---|---|
-| supply_current, uA (supply) | at most 6, tt | 4.72 | 3.68 | 6.56 |
-| follower_error, mV (follow) | at most 20 | 0.32 | 0.40 | 0.64 |
-| offset_sigma, mV, 50 samples (offset) | at most 6, tt | 4.22 | 5.17 | 3.77 |
-| loop_ugb, kHz, least of cm_frac 0, 0.5, 1 (loop) | at least 30 | 97.1 | 58.6 | 122.4 |
-| loop_pm, deg, least (loop) | at least 50 | 65.4 | 68.7 | 59.1 |
-| loop_gain, dB, least (loop) | at least 60, stretch | 66.9 | 65.5 | 60.5 |
+| supply_current, uA (supply) | at most 6, tt | 4.64 | 3.64 | 6.48 |
+| follower_error, mV (follow) | at most 20 | 0.35 | 0.26 | 0.71 |
+| offset_sigma, mV, 50 samples (offset) | at most 6, tt | 3.40 | 4.12 | 3.00 |
+| loop_ugb, kHz, least of cm_frac 0, 0.5, 1 (loop) | at least 30 | 84.9 | 70.1 | 109.1 |
+| loop_pm, deg, least (loop) | at least 50 | 65.7 | 69.1 | 59.4 |
+| loop_gain, dB, least (loop) | at least 60, stretch | 66.4 | 66.7 | 60.1 |
 | startup, us (startup) | at most 200 | 20.4 | 21.6 | 18.4 |
 | settled Iref at code 13, nA (startup) | none | 99.7 | 78.8 | 134.8 |
-| system_typical and system, mV (system) | at most 20 | 0.32 | 0.22 | 0.57 |
-| compressor_slope (compress) | at least 0.28 | 0.359 | 0.202 | 0.364 |
-| compressor_slope_mid (compress) | at least 0.35 | 0.441 | 0.357 | 0.505 |
-| compressor_slope_ff (compress) | at most 0.45, ff | 0.643 | 0.584 | 0.708 |
-| compressor_top_spare, V (compress) | at least 0.04 | 0.094 | -0.043 | 0.311 |
-| compressor_bottom_spare, V (compress) | at least 0.04 | 0.107 | 0.197 | 0.046 |
+| system_typical and system, mV (system) | at most 20 | 0.35 | 0.20 | 0.68 |
+| compressor_slope (compress) | at least 0.28 | 0.326 | 0.333 | 0.327 |
+| compressor_slope_mid (compress) | at least 0.35 | 0.466 | 0.409 | 0.536 |
+| compressor_slope_ff (compress) | at most 0.45, ff | 0.593 | 0.509 | 0.685 |
+| compressor_top_spare, V (compress) | at least 0.04 | 0.099 | -0.041 | 0.308 |
+| compressor_bottom_spare, V (compress) | at least 0.04 | 0.101 | 0.180 | 0.050 |
 | iref_trim, trim_yield, model_follow | | not built | not built | not built |
 
 The supply current is the largest settled value with the input stepped
@@ -129,13 +129,12 @@ the production trim procedure, the Python model, the drawn cells of
 rb_reference and rb_mirror_tree, three planted faults, the crossing runs,
 and the compressor.
 
-The compressor misses part of its transfer budget. Its slope dips to 0.20
-at ss_000C_1v20 where the low follower chain hands over to the high one,
-its largest slope at ff_070C_1v40 is 0.71 against 0.45, and at high input
-at ss_000C_1v20 its output runs 43 mV above the pair's window top. The
-pair still works there with a lower tail current, so every built row of
-the specification is met where it is judged. The untrimmed supply current
-at ff_070C_1v40 (6.56 uA) is above 6 uA, and is printed for information
+The compressor misses part of its transfer budget. Its largest slope at
+ff_070C_1v40 is 0.69 against 0.45, which the loop gain near the rail needs,
+and at high input at ss_000C_1v20 its output runs 41 mV above the pair's
+window top. The pair still works there with a lower tail current, so every
+built row of the specification is met where it is judged. The untrimmed
+supply current at ff_070C_1v40 (6.48 uA) is above 6 uA, and is printed for information
 because the row is judged at tt_027C_1v20 only. The inverting
 common-source branch that the specification names is not in the
 compressor, because the form tried starved the compressor's output sink at
