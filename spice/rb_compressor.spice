@@ -53,7 +53,7 @@ xso   out    bias_n vss    vss    sky130_fd_pr__nfet_01v8      w=4    l=20   ad=
 * Wire estimates
 * ============================================================================
 
-cw_low1  low1  vss 3f
+cw_low1  low1  vss 15f   $ with the n-well of xfh2
 cw_low2  low2  vss 3f
 cw_low3  low3  vss 5f
 cw_high1 high1 vss 3f
