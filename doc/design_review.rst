@@ -30,10 +30,11 @@ schematic, and the whole ``signoff run signoff/railbuffer.toml`` of CI.
        (tail current 5 percent down) and the bottom (a pair device's
        source-drain voltage at 0.1 V), with the compressor's output range
        and slopes. The project's compressor rows judge the slope and the
-       spare at each end. The present compressor does not yet fit the
-       window at tt_027C_1v20 and ss_000C_1v20, and its slope dips to
-       0.11 at ss_000C_1v20, so those rows are pending (see the
-       compressor note).
+       spare at each end. The present compressor holds a slope of at
+       least 0.28 at every corner, but at high input at ss_000C_1v20 its
+       output runs 41 mV above the window top, and its largest slope at
+       ff_070C_1v40 is 0.69 against 0.45, so those two rows are pending
+       (see the compressor note).
      - compress bench and the compressor rows at the three corners;
        follow, offset and loop at ss_000C_1v20
    * - 2

@@ -216,12 +216,12 @@ CORNER``).
      - at least 30 kHz
      - 84.9 kHz
      - 70.1 kHz
-     - 109.1 kHz
+     - 109.0 kHz
    * - least phase margin (loop)
      - at least 50 deg
-     - 65.7 deg
-     - 69.1 deg
-     - 59.4 deg
+     - 65.6 deg
+     - 69.0 deg
+     - 59.2 deg
    * - least loop gain (loop)
      - at least 60 dB, stretch
      - 66.4 dB
@@ -254,16 +254,16 @@ cm_frac 0, 0.5 and 1 listed in the next table.
      - pm_deg
      - gain_db
    * - tt_027C_1v20
-     - 84.9, 119.3, 109.5
-     - 66.8, 65.7, 82.5
+     - 84.9, 119.2, 109.5
+     - 66.7, 65.6, 82.5
      - 75.5, 84.8, 66.4
    * - ss_000C_1v20
-     - 76.5, 81.0, 70.1
-     - 69.1, 72.6, 88.1
+     - 76.4, 81.0, 70.1
+     - 69.0, 72.4, 88.1
      - 77.6, 83.5, 66.7
    * - ff_070C_1v40
-     - 109.1, 177.1, 153.8
-     - 59.4, 61.6, 77.3
+     - 109.0, 176.9, 153.7
+     - 59.2, 61.4, 77.3
      - 65.9, 80.0, 60.1
 
 The higher slope near vdd at ss_000C_1v20 (0.43 against 0.38 before)

@@ -66,8 +66,8 @@ and its other figures are printed for information.
 | supply_current, uA (supply) | at most 6, tt | 4.64 | 3.64 | 6.48 |
 | follower_error, mV (follow) | at most 20 | 0.35 | 0.26 | 0.71 |
 | offset_sigma, mV, 50 samples (offset) | at most 6, tt | 3.40 | 4.12 | 3.00 |
-| loop_ugb, kHz, least of cm_frac 0, 0.5, 1 (loop) | at least 30 | 84.9 | 70.1 | 109.1 |
-| loop_pm, deg, least (loop) | at least 50 | 65.7 | 69.1 | 59.4 |
+| loop_ugb, kHz, least of cm_frac 0, 0.5, 1 (loop) | at least 30 | 84.9 | 70.1 | 109.0 |
+| loop_pm, deg, least (loop) | at least 50 | 65.6 | 69.0 | 59.2 |
 | loop_gain, dB, least (loop) | at least 60, stretch | 66.4 | 66.7 | 60.1 |
 | startup, us (startup) | at most 200 | 20.4 | 21.6 | 18.4 |
 | settled Iref at code 13, nA (startup) | none | 99.7 | 78.8 | 134.8 |
