@@ -109,9 +109,9 @@ and were fixed in the benches.
      - moderate
      - The supply bench steps the input over 0, 0.25, 0.5, 0.75 and 1 of
        vdd through 1 MOhm, lets each step settle for 60 us, and prints
-       the largest current as idd_ua. At tt_027C_1v20 the largest is at
-       mid-rail (4.70 uA) and the current at 0 V is 2.77 uA, so no branch
-       grows toward a rail.
+       the largest current as idd_ua. At tt_027C_1v20 the current is
+       2.61 uA with the input at 0 V and 4.61 to 4.64 uA from mid-rail to
+       vdd, the largest at 0.75 of vdd, so no branch grows toward a rail.
      - supply_current
    * - 2
      - A reference that never starts settles on its leakage, so a

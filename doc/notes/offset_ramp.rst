@@ -23,7 +23,8 @@ step of 0.2 us, or with Gear integration, starts normally (Iref node
 Fix
 ===
 
-The offset bench runs with Gear integration. The offset sigma is now
-4.68 mV at tt_027C_1v20, 6.53 mV at ss_000C_1v20 and 3.85 mV at
-ff_070C_1v40, with every sample started (offset bench, schematic, 50
-samples each). The row is judged at tt_027C_1v20 only.
+The offset bench runs with Gear integration. With the circuit of that
+time the offset sigma came to 4.68 mV at tt_027C_1v20, 6.53 mV at
+ss_000C_1v20 and 3.85 mV at ff_070C_1v40, with every sample started
+(offset bench, schematic, 50 samples each). The row is judged at
+tt_027C_1v20 only.
