@@ -9,11 +9,7 @@
 
 vdd    vdd    0   {vdd}
 vdd2   vdd2   0   {vdd}
-rt4    trim4  0      10k
-rt3    trim3  vdd    10k
-rt2    trim2  vdd    10k
-rt1    trim1  0      10k
-rt0    trim0  vdd    10k
+.include benches/trim_code.inc
 rten   test_en 0     10k
 vitest itest  0   0.6
 

@@ -3,11 +3,7 @@
 .include spice/railbuffer.spice
 
 vdd    vdd    0   {vdd}
-rt4    trim4  0      10k
-rt3    trim3  vdd    10k
-rt2    trim2  vdd    10k
-rt1    trim1  0      10k
-rt0    trim0  vdd    10k
+.include benches/trim_code.inc
 rten   test_en 0     10k
 vitest itest  0   0.6
 
@@ -17,7 +13,7 @@ xdut   vdd 0 inp out trim4 trim3 trim2 trim1 trim0 test_en itest railbuffer
 cload  out    0   20p
 
 .dc vsrc 0.05 {vdd-0.05} 0.01
-.save v(out) v(inp) i(vdd)
+.save v(out) v(inp) i(vdd) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .control
 run
@@ -31,6 +27,10 @@ if idd_least < 1
   echo "bias not running, least supply current $&idd_least uA"
   let error_mv = 1000
 end
+* trim code as the pins see it
+let half = 0.5 * v(vdd)[0]
+let code_read = 16*(v(trim4)[0] gt half) + 8*(v(trim3)[0] gt half) + 4*(v(trim2)[0] gt half) + 2*(v(trim1)[0] gt half) + (v(trim0)[0] gt half)
+echo "trim_code_pins = $&code_read"
 echo "idd_least_ua = $&idd_least"
 echo "error_mv = $&error_mv"
 .endc

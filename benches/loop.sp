@@ -1,11 +1,7 @@
 * loop.sp    follower loop gain, broken at the gate of xcn
 
 vdd    vdd    0   {vdd}
-rt4    trim4  0      10k
-rt3    trim3  vdd    10k
-rt2    trim2  vdd    10k
-rt1    trim1  0      10k
-rt0    trim0  vdd    10k
+.include benches/trim_code.inc
 rten   test_en 0     10k
 vitest itest  0   0.6
 
@@ -53,8 +49,19 @@ let phase = 180 / pi * cph(loopgain)
 meas ac gain_db find mag at=1
 meas ac ugb when mag=0 fall=1
 meas ac phase_ugb find phase when mag=0 fall=1
+meas ac phase_start_deg find phase at=0.1
 let ugb_khz = ugb / 1e3
 let pm_deg = 180 + phase_ugb
+echo "phase_start_deg = $&phase_start_deg"
+
+* A reversed feedback sign starts the loop gain near 180 degrees and would
+* print a large margin, so the figures are voided unless it starts near 0.
+* The sign is read at 0.1 Hz, because with 85 dB of gain the dominant pole
+* lies near 7 Hz and already turns the phase by 12 degrees at 1 Hz.
+if abs(phase_start_deg) > 10
+  echo "loop gain phase at 0.1 Hz is $&phase_start_deg deg, not within 10 deg of 0: feedback sign reversed, figures voided"
+  set bias_ok = 0
+end
 if $bias_ok = 0
   let ugb_khz = 0
   let pm_deg = 0
