@@ -9,7 +9,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt_027C_1v20
 
-.PHONY: setup sim test gmid plots clean
+.PHONY: setup sim test gmid plots crossings clean
 
 setup: $(VENV)/.installed
 
@@ -59,6 +59,27 @@ plots: setup
 	done
 	-signoff sim signoff/railbuffer.toml loop --corner tt_027C_1v20
 	$(PYTHON) doc/plots.py
+
+# ============================================================================
+# Corner crossings, outside CI
+# ============================================================================
+
+# The shortest benches once at each crossing, four runs at a time. A run that
+# misses a row still leaves its figures, so a non-zero exit of signoff sim
+# is not an error here; the table marks runs that wrote nothing.
+CROSSINGS := ff_070C_1v20 ss_070C_1v20 ss_000C_1v40 ff_000C_1v40 \
+             ss_000C_1v20_rclow ff_070C_1v40_rchigh sf_070C_1v20 fs_000C_1v20 \
+             ff_070C_1v40_code9
+
+crossings: setup
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in compress loop follow startup; do \
+	  echo "$$bench $$corner"; done; done | \
+	  xargs -P 4 -n 2 sh -c 'signoff sim crossings/railbuffer-crossings.toml $$0 --corner $$1 \
+	    --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; true'
+	$(PYTHON) tools/crossings_table.py build/crossings > build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -1,26 +1,31 @@
-reference power-up and start-up time
+reference and bias tree power-up
 * ----------------------------------------------------------------------------
-* startup.sp    reference power-up and start-up time
+* startup.sp    reference and bias tree power-up times
 * ----------------------------------------------------------------------------
 
-.param started=0
+.param started = 0
+
+* Supply shape: f0 x vdd at t = 0, ramp to vdd by t1, hold to t2, down to vlow
+* by t3, hold to t4, back to vdd by t5
+.param f0   = 0
+.param t1   = 10u
+.param t2   = 10
+.param t3   = 11
+.param t4   = 12
+.param t5   = 13
+.param vlow = 0.4
 
 * ============================================================================
 * Supply and pins
 * ============================================================================
 
-* The first run ramps vdd from 0 V in 10 us. The second holds vdd at full value
-* from t = 0 and injects 1 uA into the nfet gate node of the core (xref.gn, an
-* internal net) for 5 us, so its end state cannot be the zero-current one.
-vsup   vdd    0      pwl(0 {started*vdd} 10u {vdd})
+* The kicked run holds vdd at full value from t = 0 and injects 1 uA into the
+* nfet gate node of the core (xref.gn, an internal net) for 5 us, so its end
+* state cannot be the zero-current one.
+vsup   vdd    0      pwl(0 {f0*vdd} {t1} {vdd} {t2} {vdd} {t3} {vlow} {t4} {vlow} {t5} {vdd})
 ikick  0      xref.gn pwl(0 0 0.5u {started*1u} 5u {started*1u} 5.5u 0)
 
-* Code 13
-rtrim4 trim4  0      10k
-rtrim3 trim3  vdd    10k
-rtrim2 trim2  vdd    10k
-rtrim1 trim1  0      10k
-rtrim0 trim0  vdd    10k
+.include benches/trim_code.inc
 rten   test_en 0     10k
 
 vtest  tester 0      0.6
@@ -38,21 +43,41 @@ xtree  vdd 0 iref_in test_en itest cp_n cp_p cn_n cn_p fs_n fs_p os_n rb_mirror_
 * Consumer diodes
 * ============================================================================
 
-xlcpn  cp_n   cp_n   0      0      sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlcnn  cn_n   cn_n   0      0      sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlfsn  fs_n   fs_n   0      0      sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlosn  os_n   os_n   0      0      sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlcpp  cp_p   cp_p   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlcnp  cn_p   cn_p   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlfsp  fs_p   fs_p   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vmcpn  cp_n   dcp_n  0
+vmcnn  cn_n   dcn_n  0
+vmfsn  fs_n   dfs_n  0
+vmosn  os_n   dos_n  0
+vmcpp  dcp_p  cp_p   0
+vmcnp  dcn_p  cn_p   0
+vmfsp  dfs_p  fs_p   0
+
+xlcpn  dcp_n  dcp_n  0      0      sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcnn  dcn_n  dcn_n  0      0      sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlfsn  dfs_n  dfs_n  0      0      sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlosn  dos_n  dos_n  0      0      sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcpp  dcp_p  dcp_p  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcnp  dcn_p  dcn_p  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlfsp  dfs_p  dfs_p  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1
-* Started state
+
+* ============================================================================
+* Kicked run, then a brown-out
+* ============================================================================
+
+* The tree settles on the started reference by 280 us. The supply then drops
+* to 0.4 V in 10 us, stays there 50 us and returns over 1 ms.
 alterparam started=1
+alterparam f0=1
+alterparam t1=1n
+alterparam t2=300u
+alterparam t3=310u
+alterparam t4=360u
+alterparam t5=1360u
 reset
-save i(vam) xref.nr
-tran 0.1u 100u 0 0.2u
+save vdd i(vam) xref.nr i(vmcpn) i(vmcnn) i(vmfsn) i(vmosn) i(vmcpp) i(vmcnp) i(vmfsp)
+tran 0.1u 1660u 0 0.2u
 let iref = i(vam)
 let ion = 1
 meas tran ion avg iref from=80u to=100u
@@ -63,15 +88,74 @@ meas tran vr max xref.nr from=0 to=100u
 let vr_mv = vr*1e3
 echo "resistor_top_mv = $&vr_mv"
 
-* Power-up
+* Started tree outputs
+let on_cpn = 1
+let on_cnn = 1
+let on_fsn = 1
+let on_osn = 1
+let on_cpp = 1
+let on_cnp = 1
+let on_fsp = 1
+meas tran on_cpn avg i(vmcpn) from=280u to=300u
+meas tran on_cnn avg i(vmcnn) from=280u to=300u
+meas tran on_fsn avg i(vmfsn) from=280u to=300u
+meas tran on_osn avg i(vmosn) from=280u to=300u
+meas tran on_cpp avg i(vmcpp) from=280u to=300u
+meas tran on_cnp avg i(vmcnp) from=280u to=300u
+meas tran on_fsp avg i(vmfsp) from=280u to=300u
+
+* Largest error of the seven outputs, point by point
+let worst = abs(i(vmcpn)/on_cpn - 1)
+let error = abs(i(vmcnn)/on_cnn - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmfsn)/on_fsn - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmosn)/on_osn - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmcpp)/on_cpp - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmcnp)/on_cnp - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmfsp)/on_fsp - 1)
+let worst = (worst + error + abs(worst - error))/2
+
+* The slow scenarios count from the end of the supply ramp, and a bias ready
+* before the ramp ends counts as 0 us.
+let tbrownout = 3000u
+meas tran tbrownout when worst=0.03 cross=last from=300u
+let wfinal = 1
+meas tran wfinal max worst from=1640u to=1660u
+let brownout_us = (tbrownout - 1360u)*1e6
+if brownout_us < 0
+  let brownout_us = 0
+end
+let brownout_ramp_us = (tbrownout - 360u)*1e6
+if wfinal > 0.03
+  echo "brown-out run ends outside 3 % of the started tree outputs, bias_ready_brownout_us set to 10 x the 300 us settling window"
+  let brownout_us = 3000
+  let brownout_ramp_us = 3000
+end
+
+* ============================================================================
+* 10 us ramp
+* ============================================================================
+
 alterparam started=0
+alterparam f0=0
+alterparam t1=10u
+alterparam t2=10
+alterparam t3=11
+alterparam t4=12
+alterparam t5=13
 reset
-save i(vam) @m.xref.xsu1.msky130_fd_pr__nfet_01v8[id] @m.xref.xsu2.msky130_fd_pr__nfet_01v8[id]
-tran 0.1u 150u 0 0.2u
+save vdd i(vam) i(vmcpn) i(vmcnn) i(vmfsn) i(vmosn) i(vmcpp) i(vmcnp) i(vmfsp)
++ @m.xref.xsu1.msky130_fd_pr__nfet_01v8[id] @m.xref.xsu2.msky130_fd_pr__nfet_01v8[id]
+tran 0.1u 300u 0 0.2u
 let iref = i(vam)
 let error = abs(iref/tran1.ion - 1)
+* Iref is timed over the first 150 us only, and the tree over the whole run.
 let tsettle = 1500u
-meas tran tsettle when error=0.03 cross=last
+meas tran tsettle when error=0.03 cross=last to=150u
 let ifinal = 0
 meas tran ifinal avg iref from=130u to=150u
 let idrain1 = @m.xref.xsu1.msky130_fd_pr__nfet_01v8[id]
@@ -94,6 +178,91 @@ echo "started_na = $&ion_na"
 echo "startup_us = $&startup_us"
 echo "iref_na = $&iref_na"
 echo "istart_na = $&istart_na"
+
+let worst = abs(i(vmcpn)/tran1.on_cpn - 1)
+let error = abs(i(vmcnn)/tran1.on_cnn - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmfsn)/tran1.on_fsn - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmosn)/tran1.on_osn - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmcpp)/tran1.on_cpp - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmcnp)/tran1.on_cnp - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmfsp)/tran1.on_fsp - 1)
+let worst = (worst + error + abs(worst - error))/2
+
+let tfast = 3000u
+meas tran tfast when worst=0.03 cross=last
+let wfinal = 1
+meas tran wfinal max worst from=280u to=300u
+let fast_us = tfast*1e6
+if wfinal > 0.03
+  echo "10 us ramp run ends outside 3 % of the started tree outputs, bias_ready_10us_us set to 10 x the run"
+  let fast_us = 3000
+end
+
+* ============================================================================
+* 1 ms ramp
+* ============================================================================
+
+alterparam t1=1000u
+reset
+save vdd i(vam) i(vmcpn) i(vmcnn) i(vmfsn) i(vmosn) i(vmcpp) i(vmcnp) i(vmfsp)
+tran 0.1u 1300u 0 0.5u
+
+let worst = abs(i(vmcpn)/tran1.on_cpn - 1)
+let error = abs(i(vmcnn)/tran1.on_cnn - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmfsn)/tran1.on_fsn - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmosn)/tran1.on_osn - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmcpp)/tran1.on_cpp - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmcnp)/tran1.on_cnp - 1)
+let worst = (worst + error + abs(worst - error))/2
+let error = abs(i(vmfsp)/tran1.on_fsp - 1)
+let worst = (worst + error + abs(worst - error))/2
+
+let tslow = 3000u
+meas tran tslow when worst=0.03 cross=last
+let wfinal = 1
+meas tran wfinal max worst from=1280u to=1300u
+let slow_us = (tslow - 1000u)*1e6
+if slow_us < 0
+  let slow_us = 0
+end
+let slow_ramp_us = tslow*1e6
+if wfinal > 0.03
+  echo "1 ms ramp run ends outside 3 % of the started tree outputs, bias_ready_1ms_us set to 10 x the 300 us settling window"
+  let slow_us = 3000
+  let slow_ramp_us = 3000
+end
+
+* ============================================================================
+* Bias ready
+* ============================================================================
+
+let fast_us = tran2.fast_us
+let brownout_us = tran1.brownout_us
+let ready_us = fast_us
+if slow_us > ready_us
+  let ready_us = slow_us
+end
+if brownout_us > ready_us
+  let ready_us = brownout_us
+end
+echo "bias_ready_10us_us = $&fast_us"
+echo "bias_ready_1ms_us = $&slow_us"
+echo "bias_ready_brownout_us = $&brownout_us"
+echo "bias_ready_us = $&ready_us"
+
+* From the start of each slow ramp, for the datasheet
+let brownout_ramp_us = tran1.brownout_ramp_us
+echo "bias_ready_1ms_from_ramp_us = $&slow_ramp_us"
+echo "bias_ready_brownout_from_ramp_us = $&brownout_ramp_us"
 .endc
 
 .end
