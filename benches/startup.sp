@@ -5,6 +5,11 @@ reference and bias tree power-up
 
 .param started = 0
 
+* Gear integration, because trapezoidal steps ring the nfet sink outputs by
+* up to 8 percent from step to step at ss, 0 C, 1.4 V and code 31, which no
+* node voltage shows and which never dies out.
+.option method=gear
+
 * Supply shape: f0 x vdd at t = 0, ramp to vdd by t1, hold to t2, down to vlow
 * by t3, hold to t4, back to vdd by t5
 .param f0   = 0

@@ -112,6 +112,22 @@ xtc      ntx        vcn      nt       vss  sky130_fd_pr__nfet_01v8_lvt w=40   l=
 xtsw     itest      test_en  ntx      vss  sky130_fd_pr__nfet_01v8     w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ============================================================================
+* Start-up
+* ============================================================================
+
+* The capacitor holds sd low through the supply ramp. While sd is low, xsi
+* lifts the input gate and xspg with xsn pulls pg down by a large copy of the
+* input current. Once the master conducts, xsp lifts sd to vdd and all three
+* are off. The leaker only replaces junction leakage, so after start the
+* branch carries picoamps.
+xsi      iref       sd       vdd      vdd  sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp      sd         pg       vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xspg     sg         sd       pg       vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn      sg         iref     vss      vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsl      sd         vss      vss      vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcsd     sd         vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* ============================================================================
 * Wire loads
 * ============================================================================
 
@@ -159,5 +175,7 @@ cw_t9_m     t9_m     vss 1f
 * end of typed rows
 cw_nt       nt       vss 3f
 cw_ntx      ntx      vss 1f
+cw_sd       sd       vss 2f
+cw_sg       sg       vss 1f
 
 .ends rb_mirror_tree
