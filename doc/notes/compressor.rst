@@ -344,3 +344,90 @@ Attempts 5 to 11 were trial sweeps of the compressor alone on ideal bias
 currents of 101, 79 and 140 nA (the tree's outputs at code 13 at the three
 corners), which reproduce the compress bench within 1 mV. Attempts 2 and 3
 used ideal 100 nA bias currents. These decks are not kept in the project.
+
+6. Level across process skew
+============================
+
+The two skewed corners sf_000C_1v20 and fs_070C_1v20 are locked corners
+now. Each pfet_01v8_lvt follower's source-gate voltage at 0.05 V of input
+runs from 0.262 V at fs_070C_1v20 to 0.606 V at sf_000C_1v20, about +0.16
+and -0.19 V against tt_027C_1v20, while the regular nfet followers move by
+only about 0.05 V. The output carries two pfet shifts, so it moves by
+about 0.3 V each way, and the pair's window top moves the other way with
+the pair's own pfet_01v8_lvt (vdd less the top is 0.19 V at fs and 0.59 V
+at sf). The compress bench gives the figures below (schematic, ``signoff
+sim signoff/railbuffer.toml compress --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output at 0.05 V (V)
+     - Output at vdd - 0.05 V (V)
+     - Window (V)
+     - Least slope
+     - Slope at mid-rail
+   * - sf_000C_1v20
+     - 0.365
+     - 0.785
+     - 0.07 to 0.614
+     - 0.192
+     - 0.336
+   * - fs_070C_1v20
+     - 0.023
+     - 0.559
+     - 0.090 to 1.011
+     - 0.080
+     - 0.560
+
+At sf_000C_1v20 the output runs above the window top and the loop's
+unity-gain frequency at cm_frac 1 falls to 20.1 kHz. At fs_070C_1v20 the
+low chain's nfet sinks run out of headroom (low2 at 33 mV for 0.05 V of
+input, against 138 mV at tt_027C_1v20), the chain's slope collapses, and
+the unity-gain frequency at cm_frac 0 falls to 21.0 kHz (loop bench).
+
+6.1 Level knob
+--------------
+
+Trial sweeps of one compressor on the real reference and tree added a
+level knob to both chains: a res_xhigh_po resistor of about 5.5 MOhm
+between low1 and the gate of xfl2 (cut to nfet_01v8_lvt 16/1) and another
+between high1 and the gate of xfh2, each carrying a current pushed in or
+pulled out through mirrors. The knob currents were set by hand at each
+corner, as a perfect servo would set them, so these sweeps bound what any
+servo on these knobs can do. The records are listed below.
+
+14. Static changes alone (xfl2 as nfet_01v8_lvt 16/1, no knob current)
+    left low2 at 0.032 V at fs_070C_1v20 and the least slope at 0.18 at
+    sf_000C_1v20.
+15. Ideal knob currents of 60 nA (low) and 30 nA (high) met every
+    compressor row at fs_070C_1v20, but only because the ideal source drove
+    the knob node to 1.5 V, above vdd. A real injector saturates near
+    vdd - 0.1 V.
+16. At sf_000C_1v20 with ideal sinks of 45 and 20 nA the output spanned
+    0.256 to 0.741 V, still 0.17 V above the window top, because xfl3 and
+    xol add another pfet and nfet shift.
+17. With xol and xoh at 20/4 and xfl3 at 200/1 the span at sf_000C_1v20
+    was 0.49 V, against the 0.46 V that the window leaves inside its two
+    40 mV spares.
+18. Real mirrored knob currents with the sizes of record 17 gave a least
+    slope of 0.154 at fs_070C_1v20 and 0.170 at sf_000C_1v20, because the
+    high knob lifts the high chain's floor at low input and the low
+    injector saturates above 0.9 V of input.
+19. xoh as a regular nfet 20/4 met the slope at mid-rail at sf_000C_1v20
+    (0.359) but left a least slope of 0.045 at 0.85 V of input, where the
+    low chain has stopped and the high chain has not yet caught up.
+20. xfl1 at 1000/1, xoh at 40/2 and a 25 nA sink gave the best point at
+    sf_000C_1v20: output 0.169 to 0.593 V, least slope 0.265 and top spare
+    0.021 V. The same sizes with 90 nA injected at fs_070C_1v20 gave a
+    least slope of 0.176.
+
+At sf_000C_1v20 the first follower xfl1 needs 0.60 V of source-gate
+voltage, so the low chain stops near 0.7 V of input whatever follows it,
+and the high chain must then rise from the low chain's last level to at
+most 0.574 V over the remaining input. A shift placed after xfl1 moves both
+ends together and cannot change this. At fs_070C_1v20 the low knob must
+lift low2 by about 0.25 V, and a real injector then saturates from about
+0.5 V of input. A servo that only sets these knobs therefore cannot meet
+the compressor rows at both skewed corners, and none was built. The rows
+are on signoff/pending with the figures above.
