@@ -124,3 +124,127 @@ and were fixed in the benches.
        dead_startup leaves the start-up capacitor out, and the row fails
        with 1500 us (Iref 8 pA) at tt_027C_1v20.
      - startup row and the fault dead_startup
+
+3. Review of the first circuit
+==============================
+
+The first circuit was reviewed as landed, with its own benches run at the
+skewed process corners and at crossings, and with its waveforms read. The
+skewed corners sf_000C_1v20 and fs_070C_1v20 became locked corners. The
+table below keeps each finding with the run that now covers it. The runs
+are schematic, from ``signoff run signoff/railbuffer.toml`` (CI) unless a
+single-bench run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 8
+     - The compressor's level leaves the pair's window at the skewed
+       corners. At sf_000C_1v20 the output reaches 0.79 V against a window
+       top of 0.61 V and the loop's unity-gain frequency is 20.1 kHz at
+       cm_frac 1. At fs_070C_1v20 the output falls to 0.02 V against a
+       floor of 0.09 V, the unity-gain frequency is 21.0 kHz at cm_frac 0
+       and the follower error 10.9 mV.
+     - serious
+     - Not mended. Level knobs set by hand at each corner, as a perfect
+       level servo would set them, did not meet the compressor rows at
+       both skewed corners, so no servo was built (compressor note,
+       section 6). loop_ugb and the compressor rows are on
+       signoff/pending with their figures.
+     - loop, follow, compress and system at the five locked corners
+   * - 9
+     - The system bench judged the buffer's output, not the sampling
+       capacitor, and its regular-Vt transmission gate barely conducted at
+       mid-rail at ss_000C_1v20.
+     - serious
+     - error_mv is now the capacitor's error against inp just before each
+       sample switch opens. The bench's switch is a transmission gate with
+       its nfet gate boosted to 1.8 V, 0.45 kOhm at mid-rail at
+       ss_000C_1v20 (replica switch in the bench).
+     - system_typical and system
+   * - 10
+     - The startup bench timed the reference alone, while the tree's
+       outputs came up about 100 us after the supply at ss_000C_1v20.
+     - serious
+     - The startup bench prints bias_ready_us, the worst of a 10 us ramp,
+       a 1 ms ramp and a brown-out to 0.4 V, and the project row
+       bias_ready holds it at 200 us. A start-up branch in the tree cut the
+       worst case from 122.8 to 54.5 us at ss_000C_1v20 (tree start-up
+       note). The system bench prints ready_us.
+     - bias_ready at the five corners; system (ready_us)
+   * - 11
+     - The system bench's precharge source was live before the supply and
+       lifted out to 0.7 V through the switch junctions.
+     - moderate
+     - The far-rail source, the switch drivers and the boost rail ramp
+       with vdd.
+     - system waveform at power-up (single run at ss_000C_1v20 and
+       fs_070C_1v20)
+   * - 12
+     - Supply rejection was measured nowhere.
+     - moderate
+     - The psrr bench runs the closed loop at cm_frac 0, 0.5 and 1 with
+       AC on vdd and prints the least rejection at 1, 10 and 100 kHz. It
+       has no row, so CI does not run it. The compensation was left
+       referred to vdd, because the compressor was not changed.
+     - psrr, single runs at the five corners (README)
+   * - 13
+     - Settling after the capacitor connects was measured nowhere.
+     - moderate
+     - The system bench prints settle_us, the longest time from a
+       connection until the capacitor stays within 1 mV of its final
+       value.
+     - system (settle_us)
+   * - 14
+     - A reversed feedback sign could pass the loop rows.
+     - minor
+     - The loop bench voids its figures with a line when the loop gain's
+       phase at 0.1 Hz is not within 10 degrees of zero. It is read at
+       0.1 Hz rather than 1 Hz, because at ss_000C_1v20 and mid-rail the
+       dominant pole near 7 Hz already turns the phase by 11.8 degrees at
+       1 Hz. With xcp and xcn swapped the phase at 0.1 Hz is 127.7
+       degrees and the figures are voided.
+     - loop at the five corners; a swapped copy of the loop deck at
+       tt_027C_1v20 (single run)
+
+4. Review of the tree's start-up branch
+=======================================
+
+The start-up branch added to rb_mirror_tree (tree start-up note) was given,
+before it was built, to a reviewer who had only the specification, the
+architecture and the change. The reviewer ran the change at the five
+corners and at crossings, at codes 13, 0 and 31, with brown-outs, supply
+dips and the test mirror enabled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - At ss, 0 C, 1.4 V and code 31 the three nfet sink outputs flipped
+       by 8.2 percent from one time step to the next with trapezoidal
+       integration, and the startup bench printed the 3000 us penalty.
+       The same deck with Gear integration gave 81.3 us.
+     - moderate
+     - The startup bench runs with Gear integration. The ringing is
+       numerical, because it never decays and moves no node by more than
+       2 uV.
+     - bias_ready at the five corners; the crossing runs
+
+The reviewer found no state in which the branch stays on or holds the tree
+in a wrong state, an extra current after start of 1.2 to 4.4 pA, and a
+test-mirror ratio unchanged to 1e-4. After a fast return from a brown-out
+the start node is left partly charged and the branch barely acts, but the
+tree was still ready 59.7 to 83.2 us after the return. Mismatch samples,
+extraction and ramps between 10 us and 1 ms were not run in that review.

@@ -431,3 +431,41 @@ lift low2 by about 0.25 V, and a real injector then saturates from about
 0.5 V of input. A servo that only sets these knobs therefore cannot meet
 the compressor rows at both skewed corners, and none was built. The rows
 are on signoff/pending with the figures above.
+
+6.2 Cancelled pfet level shifts
+-------------------------------
+
+A second series of trial sweeps cancelled the pfet spread inside the chain
+instead of setting a knob. Single devices at 100 nA (ideal bench sources)
+showed that nfet shifts hold within 0.05 V over the five corners, while a
+pfet_01v8_lvt follower moves by 0.35 V and a regular pfet_01v8 follower
+needs 0.85 to 1.03 V, which leaves no headroom at 0.05 V of input. The
+records are listed below.
+
+21. A wider or shorter pair, or the pair's wells on its tail, lifted the
+    window top at sf_000C_1v20 by 0.02 to 0.26 V, but the window bottom
+    rose as much at fs_070C_1v20 and ff_070C_1v40 (a 500/0.5 pair gave a
+    bottom of 0.276 V at fs). The window slides with the pair's
+    source-gate voltage, so the first stage was left unchanged.
+22. Each pfet_01v8_lvt follower followed by a pfet_01v8_lvt diode with
+    its well on its own source, which takes back the follower's
+    source-gate voltage and leaves the body-effect shift, brought the
+    spread of the output at 0.05 V of input from 0.34 to 0.06 V over sf,
+    fs and tt. With three compressing stages the low chain's slope was
+    0.51 to 0.56, so at sf_000C_1v20 it reached the top before it stalled
+    and the least slope was 0.017. The loop's phase margin at
+    ff_070C_1v40 and cm_frac 0 fell to 39.4 degrees.
+23. Four compressing stages in the low chain, sized by two seeded random
+    searches of 30 and 24 points, met both spares at sf, fs and tt. The
+    best point gave least slopes of 0.236 (sf), 0.313 (fs), 0.230 (tt),
+    0.157 (ss) and 0.266 (ff), a phase margin of 21.8 degrees at
+    ff_070C_1v40 and cm_frac 0, and 4.79 uA at tt_027C_1v20. The wide
+    followers load diode nodes that carry 25 to 50 nA, which puts slow
+    poles inside the loop.
+
+At sf_000C_1v20 the first pfet follower runs into its current source near
+0.8 V of input in every form tried, and the high chain's two nfet shifts
+take over too late at ss_000C_1v20, while sf leaves no top spare to raise
+it. A level servo sets the level but not the slope or the handover, so
+none was built on either form. The mend of finding 8 stays open, with the
+rows listed on signoff/pending.
