@@ -9,7 +9,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt_027C_1v20
 
-.PHONY: setup sim test gmid plots crossings clean
+.PHONY: setup sim layout test gmid plots crossings clean
 
 setup: $(VENV)/.installed
 
@@ -27,10 +27,18 @@ sim: setup
 	signoff sim signoff/railbuffer.toml system --corner $(CORNER)
 
 # ============================================================================
+# Layout of the bias core, GDS under build/gds
+# ============================================================================
+
+layout: setup
+	mkdir -p build/gds
+	$(PYTHON) layout/bias_core.py build/gds
+
+# ============================================================================
 # Own tests, then sign-off of every configuration
 # ============================================================================
 
-test: setup
+test: setup layout
 	mkdir -p build
 	$(PYTHON) -m pytest -q tests
 	@status=0; \

@@ -24,9 +24,12 @@ reference and bias tree power-up
 * Supply and pins
 * ============================================================================
 
-* The kicked run holds vdd at full value from t = 0 and injects 1 uA into the
-* nfet gate node of the core (xref.gn, an internal net) for 5 us, so its end
-* state cannot be the zero-current one.
+* The kicked run ramps vdd in 1 us and injects 1 uA into the nfet gate node
+* of the core (xref.gn, an internal net) for 5 us, so its end state cannot be
+* the zero-current one. It starts from 0 V, because an operating point at
+* full vdd can land on a false state of the res_xhigh_po string (nodes at
+* -0.9 and +5.9 V at ff, 70 C, 1.4 V with high resistors) that the transient
+* then keeps.
 vsup   vdd    0      pwl(0 {f0*vdd} {t1} {vdd} {t2} {vdd} {t3} {vlow} {t4} {vlow} {t5} {vdd})
 ikick  0      xref.gn pwl(0 0 0.5u {started*1u} 5u {started*1u} 5.5u 0)
 
@@ -74,8 +77,8 @@ set num_threads=1
 * The tree settles on the started reference by 280 us. The supply then drops
 * to 0.4 V in 10 us, stays there 50 us and returns over 1 ms.
 alterparam started=1
-alterparam f0=1
-alterparam t1=1n
+alterparam f0=0
+alterparam t1=1u
 alterparam t2=300u
 alterparam t3=310u
 alterparam t4=360u
@@ -154,7 +157,6 @@ alterparam t4=12
 alterparam t5=13
 reset
 save vdd i(vam) i(vmcpn) i(vmcnn) i(vmfsn) i(vmosn) i(vmcpp) i(vmcnp) i(vmfsp)
-+ @m.xref.xsu1.msky130_fd_pr__nfet_01v8[id] @m.xref.xsu2.msky130_fd_pr__nfet_01v8[id]
 tran 0.1u 300u 0 0.2u
 let iref = i(vam)
 let error = abs(iref/tran1.ion - 1)
@@ -163,12 +165,6 @@ let tsettle = 1500u
 meas tran tsettle when error=0.03 cross=last to=150u
 let ifinal = 0
 meas tran ifinal avg iref from=130u to=150u
-let idrain1 = @m.xref.xsu1.msky130_fd_pr__nfet_01v8[id]
-let idrain2 = @m.xref.xsu2.msky130_fd_pr__nfet_01v8[id]
-let isu1 = 1
-let isu2 = 1
-meas tran isu1 avg idrain1 from=130u to=150u
-meas tran isu2 avg idrain2 from=130u to=150u
 
 let final_error = abs(ifinal/tran1.ion - 1)
 if final_error > 0.03
@@ -177,12 +173,10 @@ if final_error > 0.03
 end
 let startup_us = tsettle*1e6
 let iref_na = ifinal*1e9
-let istart_na = (abs(isu1) + abs(isu2))*1e9
 let ion_na = tran1.ion*1e9
 echo "started_na = $&ion_na"
 echo "startup_us = $&startup_us"
 echo "iref_na = $&iref_na"
-echo "istart_na = $&istart_na"
 
 let worst = abs(i(vmcpn)/tran1.on_cpn - 1)
 let error = abs(i(vmcnn)/tran1.on_cnn - 1)

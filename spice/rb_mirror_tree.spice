@@ -127,55 +127,4 @@ xsn      sg         iref     vss      vss  sky130_fd_pr__nfet_01v8     w=2    l=
 xsl      sd         vss      vss      vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcsd     sd         vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* ============================================================================
-* Wire loads
-* ============================================================================
-
-cw_iref     iref     vss 5f
-cw_pg       pg       vss 5f
-cw_vcn      vcn      vss 4f
-cw_vcp      vcp      vss 4f
-cw_n0_m     n0_m     vss 1f
-cw_n0       n0       vss 1f
-cw_nb_m     nb_m     vss 1f
-cw_nm_m     nm_m     vss 1f
-cw_pm_m1    pm_m1    vss 1f
-cw_pm_m2    pm_m2    vss 1f
-cw_nm       nm       vss 1f
-cw_pm       pm       vss 1f
-cw_pcp_m1   pcp_m1   vss 1f
-cw_pcp_m2   pcp_m2   vss 1f
-cw_pcp      pcp      vss 1f
-cw_pcn_m1   pcn_m1   vss 1f
-cw_pcn_m2   pcn_m2   vss 1f
-cw_pcn      pcn      vss 1f
-cw_pfs_m1   pfs_m1   vss 1f
-cw_pfs_m2   pfs_m2   vss 1f
-cw_pfs      pfs      vss 1f
-cw_pos_m1   pos_m1   vss 1f
-cw_pos_m2   pos_m2   vss 1f
-cw_pos      pos      vss 1f
-cw_ncp_m    ncp_m    vss 1f
-cw_ncp      ncp      vss 1f
-cw_ncn_m    ncn_m    vss 1f
-cw_ncn      ncn      vss 1f
-cw_nfs_m    nfs_m    vss 1f
-cw_nfs      nfs      vss 1f
-* rows typed out by tools/netlist_rows.py: test_mirror_wires
-cw_t0_m     t0_m     vss 1f
-cw_t1_m     t1_m     vss 1f
-cw_t2_m     t2_m     vss 1f
-cw_t3_m     t3_m     vss 1f
-cw_t4_m     t4_m     vss 1f
-cw_t5_m     t5_m     vss 1f
-cw_t6_m     t6_m     vss 1f
-cw_t7_m     t7_m     vss 1f
-cw_t8_m     t8_m     vss 1f
-cw_t9_m     t9_m     vss 1f
-* end of typed rows
-cw_nt       nt       vss 3f
-cw_ntx      ntx      vss 1f
-cw_sd       sd       vss 2f
-cw_sg       sg       vss 1f
-
 .ends rb_mirror_tree

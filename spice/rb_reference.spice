@@ -168,28 +168,4 @@ xin1    g1     trim1  vss    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.35  a
 xip0    g0     trim0  vdd    vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.35  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin0    g0     trim0  vss    vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ============================================================================
-* Wire loads
-* ============================================================================
-
-cw_gp   gp   vss 4f
-cw_gn   gn   vss 4f
-cw_pa   pa   vss 1f
-cw_pb   pb   vss 1f
-cw_pc   pc   vss 1f
-cw_na   na   vss 1f
-cw_nb   nb   vss 2f
-cw_nr   nr   vss 3f
-cw_ns   ns   vss 2f
-cw_nt4  nt4  vss 2f
-cw_nt3  nt3  vss 2f
-cw_nt2  nt2  vss 2f
-cw_nt1  nt1  vss 2f
-cw_nt0  nt0  vss 2f
-cw_g4   g4   vss 2f
-cw_g3   g3   vss 2f
-cw_g2   g2   vss 2f
-cw_g1   g1   vss 2f
-cw_g0   g0   vss 2f
-
 .ends rb_reference

@@ -10,8 +10,8 @@ Each run folder build/crossings/BENCH-CORNER holds the log of one
 table, or a log with an error, is written down as such, never skipped.
 """
 
-import csv
 import sys
+import tomllib
 from pathlib import Path
 
 CONFIG = "crossings/railbuffer-crossings.toml"
@@ -35,17 +35,17 @@ def table_rows(table_md):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) != 8:
             raise ValueError(f"{table_md}: unreadable row: {line}")
-        rows.append({"limit": cells[1], "worst": cells[2], "unit": cells[3],
+        rows.append({"about": cells[0], "limit": cells[1], "worst": cells[2], "unit": cells[3],
                      "where": cells[4], "status": cells[7]})
     return rows
 
 
-def row_names(values_csv):
-    names = []
-    with values_csv.open() as handle:
-        for record in csv.DictReader(handle):
-            if record["row"] not in names:
-                names.append(record["row"])
+def row_names():
+    """Row name of each row description, from the configuration and its lock."""
+    names = {}
+    for path in ("signoff/railbuffer.limits.toml", "signoff/railbuffer.toml"):
+        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+            names.setdefault(spec["about"], []).append(spec["name"])
     return names
 
 
@@ -75,15 +75,12 @@ def run_entry(folder, bench, corner):
         if "Error" in line or "error:" in line or "not measured" in line or "gave no value" in line:
             entry["trouble"].append(line.strip())
     table_md = folder / "spec" / "table.md"
-    values_csv = folder / "spec" / "values.csv"
-    if not table_md.exists() or not values_csv.exists():
+    if not table_md.exists():
         entry["trouble"].append("no table: the run wrote no judged figures")
     else:
-        names = row_names(values_csv)
-        rows = table_rows(table_md)
-        if len(names) != len(rows):
-            raise ValueError(f"{folder}: {len(names)} rows in values.csv, {len(rows)} in table.md")
-        for name, row in zip(names, rows):
+        names = row_names()
+        for row in table_rows(table_md):
+            name = "/".join(names.get(row["about"], ["unnamed row"]))
             entry["rows"].append(dict(row, name=name))
     entry["printed"] = printed(log, bench)
     return entry

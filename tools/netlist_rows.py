@@ -59,10 +59,6 @@ def test_mirror_units():
     return lines
 
 
-def test_mirror_wires():
-    return [f"cw_t{i}_m     t{i}_m     vss 1f" for i in range(TEST_UNITS)]
-
-
 # ============================================================================
 # Sink load of rb_output_stage
 # ============================================================================
@@ -79,7 +75,6 @@ def sink_units():
 GROUPS = {
     "resistor_string": ("spice/rb_reference.spice", resistor_string),
     "test_mirror_units": ("spice/rb_mirror_tree.spice", test_mirror_units),
-    "test_mirror_wires": ("spice/rb_mirror_tree.spice", test_mirror_wires),
     "sink_units": ("spice/rb_output_stage.spice", sink_units),
 }
 

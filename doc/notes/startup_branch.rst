@@ -22,7 +22,9 @@ Fix
 A 25 um2 MiM capacitor from the sense node to vdd lifts the node during the
 supply ramp, and the leaker is a minimum lvt pfet with its gate at vdd,
 which only replaces junction leakage. After start-up the start-up devices
-carry 2.7 pA at tt_027C_1v20 and 0.31 nA at ff_070C_1v40 (istart_na of the
-startup bench). Without the capacitor the core stays at zero current, as
+carried 2.7 pA at tt_027C_1v20 and 0.31 nA at ff_070C_1v40 in the
+schematic startup bench of the first circuit (its istart_na figure). The
+bench no longer prints it, because the extracted cell renumbers the
+devices that it probed. Without the capacitor the core stays at zero current, as
 the planted fault dead_startup shows (Iref 8 pA after the ramp at
 tt_027C_1v20).
