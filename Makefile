@@ -59,7 +59,7 @@ gmid: setup
 # Datasheet plots, outside CI. signoff sim exits non-zero on a missed row,
 # which does not stop a plot, so plots.py fails on a missing or short run
 # file instead.
-plots: setup
+plots: setup layout
 	for corner in tt_027C_1v20 ss_000C_1v20 ff_070C_1v40; do \
 	  rm -rf build/compress-$$corner; \
 	  signoff sim signoff/railbuffer.toml compress --corner $$corner; \
@@ -67,6 +67,7 @@ plots: setup
 	done
 	-signoff sim signoff/railbuffer.toml loop --corner tt_027C_1v20
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/layout_plots.py
 
 # ============================================================================
 # Corner crossings, outside CI
