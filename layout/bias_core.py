@@ -843,6 +843,12 @@ def reference():
     via(cell, top[0], top[1] + 0.3, top[0] + WIRE, top[1] + 0.3 + WIRE)
     lines.join("ns", top[1] + 0.3, top[0] + WIRE)
     lines.draw()
+
+    # The start-up benches kick gn and watch nr, which a patched copy can
+    # probe only where the top cell labels them.
+    for net in ("gn", "nr"):
+        lo, hi = lines.span[net]
+        text(cell, "met2", net, lines.x[net] + WIRE / 2, (lo + hi) / 2)
     return cell
 
 
