@@ -175,8 +175,9 @@ single-bench run is named.
      - The startup bench prints bias_ready_us, the worst of a 10 us ramp,
        a 1 ms ramp and a brown-out to 0.4 V, and the project row
        bias_ready holds it at 200 us. A start-up branch in the tree cut the
-       worst case from 122.8 to 54.5 us at ss_000C_1v20 (tree start-up
-       note). The system bench prints ready_us.
+       worst case from 122.8 to 54.5 us at ss_000C_1v20 on the schematic
+       (tree start-up note), and it is 88.5 us there with the bias core
+       extracted. The system bench prints ready_us.
      - bias_ready at the five corners; system (ready_us)
    * - 11
      - The system bench's precharge source was live before the supply and

@@ -14,8 +14,8 @@ C(inp) = C(out), so the compressor's nonlinearity cancels, and what remains
 is divided by the compressor slope C'.
 
 The bias core (rb_reference and rb_mirror_tree) is drawn by one gdstk
-script and signed off in DRC, LVS and extraction. Every bench simulates
-those two cells from their extracted layout. The compressors, the first
+script and signed off in DRC, LVS and extraction. Every bench of the
+sign-off runs simulates those two cells from their extracted layout. The compressors, the first
 stage and the output stage are schematics of SKY130 transistors.
 
 ## 1. Block diagram
@@ -185,7 +185,7 @@ note under doc/notes/. The largest slope at ff_070C_1v40 is 0.69 against
 window top. The inverting common-source branch that the specification
 names is not in the compressor, because no form tried gave it real work.
 
-The untrimmed supply current at ff_070C_1v40 is above 6 uA (6.36 uA at
-mid-rail in the system bench), and is printed for information because the
+The untrimmed supply current at ff_070C_1v40 is above 6 uA (6.36 uA at the
+end of the system bench in the sign-off run), and is printed for information because the
 row is judged at tt_027C_1v20 only. The follow bench finds no operating
 point at one crossing (ss, 0 C, 1.2 V with low resistors), which is listed.
