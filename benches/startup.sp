@@ -97,35 +97,18 @@ let vr_mv = vr*1e3
 echo "resistor_top_mv = $&vr_mv"
 
 * Started tree outputs
-let on_cpn = 1
-let on_cnn = 1
-let on_fsn = 1
-let on_osn = 1
-let on_cpp = 1
-let on_cnp = 1
-let on_fsp = 1
-meas tran on_cpn avg i(vmcpn) from=280u to=300u
-meas tran on_cnn avg i(vmcnn) from=280u to=300u
-meas tran on_fsn avg i(vmfsn) from=280u to=300u
-meas tran on_osn avg i(vmosn) from=280u to=300u
-meas tran on_cpp avg i(vmcpp) from=280u to=300u
-meas tran on_cnp avg i(vmcnp) from=280u to=300u
-meas tran on_fsp avg i(vmfsp) from=280u to=300u
+set outputs = ( cpn cnn fsn osn cpp cnp fsp )
+foreach out $outputs
+  let on_$out = 1
+  meas tran on_$out avg i(vm$out) from=280u to=300u
+end
 
 * Largest error of the seven outputs, point by point
-let worst = abs(i(vmcpn)/on_cpn - 1)
-let error = abs(i(vmcnn)/on_cnn - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmfsn)/on_fsn - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmosn)/on_osn - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmcpp)/on_cpp - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmcnp)/on_cnp - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmfsp)/on_fsp - 1)
-let worst = (worst + error + abs(worst - error))/2
+let worst = 0
+foreach out $outputs
+  let error = abs(i(vm$out)/on_$out - 1)
+  let worst = (worst + error + abs(worst - error))/2
+end
 
 * The slow scenarios count from the end of the supply ramp, and a bias ready
 * before the ramp ends counts as 0 us.
@@ -178,19 +161,11 @@ echo "started_na = $&ion_na"
 echo "startup_us = $&startup_us"
 echo "iref_na = $&iref_na"
 
-let worst = abs(i(vmcpn)/tran1.on_cpn - 1)
-let error = abs(i(vmcnn)/tran1.on_cnn - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmfsn)/tran1.on_fsn - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmosn)/tran1.on_osn - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmcpp)/tran1.on_cpp - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmcnp)/tran1.on_cnp - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmfsp)/tran1.on_fsp - 1)
-let worst = (worst + error + abs(worst - error))/2
+let worst = 0
+foreach out $outputs
+  let error = abs(i(vm$out)/tran1.on_$out - 1)
+  let worst = (worst + error + abs(worst - error))/2
+end
 
 let tfast = 3000u
 meas tran tfast when worst=0.03 cross=last
@@ -211,19 +186,11 @@ reset
 save vdd i(vam) i(vmcpn) i(vmcnn) i(vmfsn) i(vmosn) i(vmcpp) i(vmcnp) i(vmfsp)
 tran 0.1u 1300u 0 0.5u
 
-let worst = abs(i(vmcpn)/tran1.on_cpn - 1)
-let error = abs(i(vmcnn)/tran1.on_cnn - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmfsn)/tran1.on_fsn - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmosn)/tran1.on_osn - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmcpp)/tran1.on_cpp - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmcnp)/tran1.on_cnp - 1)
-let worst = (worst + error + abs(worst - error))/2
-let error = abs(i(vmfsp)/tran1.on_fsp - 1)
-let worst = (worst + error + abs(worst - error))/2
+let worst = 0
+foreach out $outputs
+  let error = abs(i(vm$out)/tran1.on_$out - 1)
+  let worst = (worst + error + abs(worst - error))/2
+end
 
 let tslow = 3000u
 meas tran tslow when worst=0.03 cross=last
