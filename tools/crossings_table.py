@@ -5,9 +5,9 @@
 
 """Collect the runs of `make crossings` into doc/crossings.rst.
 
-Each run folder build/crossings/BENCH-CORNER holds the log of one
-`signoff sim` and its spec/table.md and spec/values.csv. A run with no
-table, or a log with an error, is written down as such, never skipped.
+Each run folder build/crossings/BENCH-CORNER holds one `signoff sim` and
+its spec/table.md, and its log lies beside it. A run with no table, or a
+log with an error, is written down as such, never skipped.
 """
 
 import sys
@@ -28,7 +28,7 @@ SHOWN = {
 
 
 def table_rows(table_md):
-    """Status column of a signoff table.md, in row order."""
+    """Rows of a signoff table.md, in order."""
     lines = [line for line in table_md.read_text().splitlines() if line.startswith("|")]
     rows = []
     for line in lines[2:]:
@@ -55,7 +55,7 @@ def printed(log, bench):
     for line in log.read_text().splitlines():
         if not line.startswith(bench + " ") or ":" not in line:
             continue
-        where, _, rest = line.partition(": ")
+        rest = line.partition(": ")[2]
         for item in rest.split(", "):
             name, equals, value = item.partition("=")
             if equals and name in SHOWN[bench]:
@@ -63,7 +63,7 @@ def printed(log, bench):
     return found
 
 
-def run_entry(folder, bench, corner):
+def run_entry(folder, bench, corner, names):
     log = folder.with_suffix(".log")
     command = f"signoff sim {CONFIG} {bench} --corner {corner}"
     entry = {"command": command, "rows": [], "printed": {}, "trouble": []}
@@ -78,7 +78,6 @@ def run_entry(folder, bench, corner):
     if not table_md.exists():
         entry["trouble"].append("no table: the run wrote no judged figures")
     else:
-        names = row_names()
         for row in table_rows(table_md):
             name = "/".join(names.get(row["about"], ["unnamed row"]))
             entry["rows"].append(dict(row, name=name))
@@ -93,6 +92,7 @@ def main():
     corners = sorted({path.name.split("-", 1)[1] for path in root.iterdir() if path.is_dir()})
     if not corners:
         sys.exit(f"{root}: no crossing runs")
+    names = row_names()
 
     out = []
     out.append("=" * 36)
@@ -117,7 +117,7 @@ def main():
         out.append("=" * len(title))
         out.append("")
         for bench in BENCHES:
-            entry = run_entry(root / f"{bench}-{corner}", bench, corner)
+            entry = run_entry(root / f"{bench}-{corner}", bench, corner, names)
             out.append(f"``{entry['command']}``")
             out.append("")
             for line in entry["trouble"]:
