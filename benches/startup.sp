@@ -172,6 +172,7 @@ meas tran tfast when worst=0.03 cross=last
 let wfinal = 1
 meas tran wfinal max worst from=280u to=300u
 let fast_us = tfast*1e6
+wrdata startup_wave.txt v(vdd) iref worst
 if wfinal > 0.03
   echo "10 us ramp run ends outside 3 % of the started tree outputs, bias_ready_10us_us set to 10 x the run"
   let fast_us = 3000
