@@ -9,7 +9,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt_027C_1v20
 
-.PHONY: setup sim layout test gmid plots crossings clean
+.PHONY: setup sim layout test gmid datasheet crossings clean
 
 setup: $(VENV)/.installed
 
@@ -56,16 +56,18 @@ test: setup layout
 gmid: setup
 	$(PYTHON) gmid/tabulate.py
 
-# Datasheet plots, outside CI. signoff sim exits non-zero on a missed row,
-# which does not stop a plot, so plots.py fails on a missing or short run
-# file instead.
-plots: setup layout
-	for corner in tt_027C_1v20 ss_000C_1v20 ff_070C_1v40; do \
-	  rm -rf build/compress-$$corner; \
-	  signoff sim signoff/railbuffer.toml compress --corner $$corner; \
-	  cp -r build/signoff/railbuffer.sim.compress/spec/compress/$$corner build/compress-$$corner || exit 1; \
-	done
-	-signoff sim signoff/railbuffer.toml loop --corner tt_027C_1v20
+# Datasheet plots, outside CI. Each bench runs in its own folder, four at a
+# time. signoff sim exits non-zero on a missed row, which does not stop a
+# plot, so plots.py fails on a missing or short run file instead.
+DATASHEET_CORNERS := tt_027C_1v20 ss_000C_1v20 ff_070C_1v40 sf_000C_1v20 fs_070C_1v20
+
+datasheet: setup layout
+	rm -rf build/datasheet
+	mkdir -p build/datasheet
+	{ for corner in $(DATASHEET_CORNERS); do for bench in compress startup model; do \
+	    echo "$$bench $$corner"; done; done; echo "loop tt_027C_1v20"; } | \
+	  xargs -P 4 -n 2 sh -c 'signoff sim signoff/railbuffer.toml $$0 --corner $$1 \
+	    --out build/datasheet/$$0-$$1 > build/datasheet/$$0-$$1.log 2>&1; true'
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/layout_plots.py
 
