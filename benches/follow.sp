@@ -12,6 +12,10 @@ rsrc   src    inp  1meg
 xdut   vdd 0 inp out trim4 trim3 trim2 trim1 trim0 test_en itest railbuffer
 cload  out    0   20p
 
+* One iterate of the sweep overflowed a res_xhigh_po body expression at
+* sf_000C_1v20, which voids the run. A 1e15 Ohm shunt on every node (1 fA at
+* 1 V) keeps the iterates bounded. 1e12 Ohm moved the error there to 220 mV.
+.option rshunt=1e15
 .dc vsrc 0.05 {vdd-0.05} 0.01
 .save v(out) v(inp) i(vdd) v(vdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 

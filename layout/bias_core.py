@@ -31,7 +31,7 @@ PAD   = 0.33   # diffusion edge to the centre of a gate contact
 CLEAR = 0.7    # diffusion to the inner edge of a tap
 
 # res_xhigh_po unit; the poly runs HEAD beyond the body at each end
-RES_W, RES_L, RES_PITCH, HEAD = 0.69, 2.3, 1.0, 2.16
+RES_W, RES_L, RES_PITCH, HEAD = 0.69, 2.02, 1.0, 2.16
 
 
 def snap(value):
@@ -548,8 +548,9 @@ def mirror_tree():
 # rb_reference
 # ============================================================================
 
-RES_UNITS = 78
+FIXED_UNITS = 55
 SEGMENT_UNITS = 31
+RES_UNITS = FIXED_UNITS + SEGMENT_UNITS
 PAIR = ["D", "B", "B", "A", "B", "B", "D"]   # upper row; the lower row is its mirror
 CASCODES = ["A", "A", "B", "B", "B", "B", "B", "B"]
 SWITCH_NODES = ["nt4", "nt3", "nt2", "nt1", "nt0", "vss"]
@@ -570,6 +571,11 @@ def resistor_nets():
     the vss end lie on the top side.
     """
     fixed, segments = resistor_slots()
+
+    # R0 turns at every unit, so an even count would leave nt4 on the top
+    # side, away from the switches and its segment's tap.
+    if len(fixed) % 2 == 0:
+        raise SystemExit(f"R0 of {len(fixed)} units: the row needs an odd count")
     ends = {}
     nodes = ["nr"] + [f"r0_{i:02d}" for i in range(1, len(fixed))] + ["nt4"]
     for k, slot in enumerate(fixed):

@@ -21,8 +21,8 @@ A_RES_XHIGH = 0.046
 PAIR_UNIT = (24.0, 4.0)
 PAIR_K = 4
 MIRROR_UNIT = (10.0, 20.0)
-RESISTOR_UNIT = (0.69, 2.3)
-R0_UNITS = 47
+RESISTOR_UNIT = (0.69, 2.02)
+R0_UNITS = 55
 SEGMENT_UNITS = (1, 2, 4, 8, 16)
 
 # Test mirror of the tree's input unit and ten output units, each two 4/20
@@ -167,7 +167,7 @@ def segment_sums(units):
 
 
 def code_resistance(code, offset, slope, units):
-    """1/I times V_R of a part: offset R0/47 + slope times the inserted units."""
+    """1/I times V_R of a part: offset scaled by the mean R0 draw, plus slope times the inserted units."""
     if not 0 <= code < 2 ** len(SEGMENT_UNITS):
         raise ValueError(f"code {code} is outside the trim range")
     r0, *segments = (block.sum(axis=1) for block in segment_sums(units))

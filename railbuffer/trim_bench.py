@@ -54,7 +54,7 @@ CARD_TC2          = 2.7e-6
 CARD_TNOM         = 25.0
 VAR_MULT          = {"typ": 0.0, "high": 0.15, "low": -0.15}
 
-UNIT_LENGTH       = 2.3
+UNIT_LENGTH       = 2.02
 UNIT_LEFF         = UNIT_LENGTH - 0.0592
 UNIT_AMPS         = 100e-9
 

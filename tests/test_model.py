@@ -30,7 +30,7 @@ def compressor(name="model_compressor.txt"):
 
 def nominal_parts(count):
     return {"pair_shift": np.zeros(count), "mirror_ratio": np.zeros(count),
-            "copy_gain": np.ones(count), "units": np.ones((count, 78)),
+            "copy_gain": np.ones(count), "units": np.ones((count, 86)),
             "test_gain": np.ones(count), "reading": np.zeros((count, 4))}
 
 
@@ -183,7 +183,7 @@ def test_segments_follow_the_code_bits():
     fit = (OFFSET, SLOPE, RESISTOR_VOLTS)
     parts = nominal_parts(2)
     parts["units"][0, -16:] = 2.0
-    parts["units"][1, 47] = 2.0
+    parts["units"][1, 55] = 2.0
     assert model.part_current(parts, 16, fit)[0] == pytest.approx(1 / (OFFSET + 32 * SLOPE), rel=1e-9)
     assert model.part_current(parts, 15, fit)[0] == pytest.approx(1 / (OFFSET + 15 * SLOPE), rel=1e-9)
     assert model.part_current(parts, 1, fit)[1] == pytest.approx(1 / (OFFSET + 2 * SLOPE), rel=1e-9)
@@ -197,7 +197,7 @@ def test_code_outside_trim_range_fails():
 
 def test_r0_units_scale_offset():
     parts = nominal_parts(1)
-    parts["units"][0, :47] = 1.02
+    parts["units"][0, :55] = 1.02
     amps = model.part_current(parts, 13, (OFFSET, SLOPE, RESISTOR_VOLTS))
     assert amps[0] == pytest.approx(1 / (1.02 * OFFSET + 13 * SLOPE), rel=1e-9)
 
@@ -209,7 +209,7 @@ def test_draws_match_kit_sigmas():
     test = 16.0 * 3.36e-3 / np.sqrt(80) / np.sqrt(2) * np.sqrt(1 + 1 / 10)
     assert np.std(parts["pair_shift"]) == pytest.approx(pair, rel=0.03)
     assert np.std(parts["mirror_ratio"]) == pytest.approx(mirror, rel=0.03)
-    assert np.std(parts["units"]) == pytest.approx(0.046 / np.sqrt(0.69 * 2.3), rel=0.03)
+    assert np.std(parts["units"]) == pytest.approx(0.046 / np.sqrt(0.69 * 2.02), rel=0.03)
     assert np.std(parts["test_gain"]) == pytest.approx(test, rel=0.05)
 
 

@@ -129,7 +129,7 @@ def test_body_factor_at_the_card_corners():
     assert trim_bench.body_factor(70, "typ") == pytest.approx(1 - 1.47e-3 * 45 + 2.7e-6 * 45 ** 2)
     assert trim_bench.body_tc1("high") == pytest.approx(-1.62e-3)
     assert trim_bench.body_tc1("low") == pytest.approx(-1.32e-3)
-    assert trim_bench.restored_leff(25, "high") == pytest.approx(2.2408)
+    assert trim_bench.restored_leff(25, "high") == pytest.approx(1.9608)
 
 
 def test_restored_drift_of_a_ptat_reference():

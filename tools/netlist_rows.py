@@ -21,8 +21,8 @@ END = "* end of typed rows"
 # Trimmed resistor of rb_reference
 # ============================================================================
 
-UNIT = "sky130_fd_pr__res_xhigh_po w=0.69 l=2.3"
-FIXED_UNITS = 47
+UNIT = "sky130_fd_pr__res_xhigh_po w=0.69 l=2.02"
+FIXED_UNITS = 55
 SEGMENTS = [(4, 16), (3, 8), (2, 4), (1, 2), (0, 1)]
 
 

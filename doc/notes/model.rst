@@ -54,11 +54,11 @@ The reference current of a model part is
 
 ::
 
-    Iref(code, vdd) = g_copy (V_R + dVt_pair + UT e_mirror) / (V_R (a_vdd s_0/47 + b_vdd S(code)))
+    Iref(code, vdd) = g_copy (V_R + dVt_pair + UT e_mirror) / (V_R (a_vdd s_0/55 + b_vdd S(code)))
 
 in which 1/I = a_vdd + b_vdd code is the least-squares fit of the simulated
 Iref at codes 0, 8, 13, 24 and 31, V_R is the simulated voltage at the top
-of the resistor string, s_0 is the sum of the 47 R0 unit draws and S(code)
+of the resistor string, s_0 is the sum of the 55 R0 unit draws and S(code)
 the sum of the unit draws of the inserted segments. The fits are made at
 1.2 and 1.4 V, at 27 C and the corner's process and resistor corner, with
 the reference feeding the tree and the tree's outputs feeding diodes like
@@ -90,7 +90,7 @@ sigma(Vt) = A/sqrt(W L).
      - the pair's current ratio error e_mirror adds UT e_mirror to V_R, and
        the output copy scales Iref by g_copy
    * - resistor units
-     - 78 res_xhigh_po units of 0.69 by 2.3 um, each its own draw
+     - 86 res_xhigh_po units of 0.69 by 2.02 um, each its own draw
        (4.6 percent um)
      - s_0 and S(code)
    * - test mirror
@@ -179,6 +179,12 @@ happens to be 4 percent below what the coefficients imply, plus 0.5
 percent of nonlinearity. At a true sigma of 3.67 mV, a 50-sample estimate
 falls between 2.95 and 4.40 mV for 95 percent of seed sets.
 
+These samples were drawn with the first resistor string of 78 units. With
+the present string of 86 units the same row gives 3.61 mV (``signoff sim
+signoff/railbuffer.toml offset --corner tt_027C_1v20``, schematic with the
+bias core extracted). The reference's own devices contribute 0.0005 mV, so the
+change is a different draw of the 50 samples, not a change of the circuit.
+
 In the kit's continuous models the mismatch of these four devices varies
 the threshold alone, because the oxide thickness terms are commented out.
 The nfet_01v8 draw is also scaled by a geometry factor that the coefficient
@@ -197,8 +203,8 @@ from an AC run over the same frequencies. ngspice makes no thermal noise in
 the body of res_xhigh_po, because the body is an expression resistor, so
 it is added by hand. A 1 GOhm probe across each unit gives the
 transimpedance Z from a current across the unit to out, and the body then
-adds Z (Rb / Rt) sqrt(4kT / Rb), where Rb is the body (7.07 kOhm at
-typical) and Rt the whole unit with its two heads (7.25 kOhm). The heads of
+adds Z (Rb / Rt) sqrt(4kT / Rb), where Rb is the body (6.19 kOhm at
+typical) and Rt the whole unit with its two heads (6.37 kOhm). The heads of
 res_xhigh_po and both parts of res_high_po are ordinary resistors, and
 ngspice includes their noise.
 
@@ -217,11 +223,11 @@ corner, schematic with the bias core extracted, estimate from .noise).
 Corner        1 kHz      10 kHz      Input rms   Output rms   res_xhigh_po
               (nV/rtHz)  (nV/rtHz)   (uV)        (uV)         bodies (uV)
 ============  =========  ==========  ==========  ===========  ===============
-tt_027C_1v20  877        742         234         227          3.6
-ss_000C_1v20  1031       874         278         254          3.7
-ff_070C_1v40  727        616         193         193          3.4
-sf_000C_1v20  1136       949         305         278          4.3
-fs_070C_1v20  728        627         198         195          3.5
+tt_027C_1v20  876        740         233         226          3.6
+ss_000C_1v20  1029       872         277         254          3.7
+ff_070C_1v40  726        615         193         193          3.4
+sf_000C_1v20  1135       948         305         278          4.3
+fs_070C_1v20  726        625         198         195          3.5
 ============  =========  ==========  ==========  ===========  ===============
 
 The input rms exceeds the output rms at ss_000C_1v20 and sf_000C_1v20
@@ -246,40 +252,40 @@ figures, and the follower error is the transistors' error from the same run.
      - fs_070C_1v20
    * - follow_gap_mv (model)
      - 0.0007
-     - 0.0012
+     - 0.0013
      - 0.0016
      - 0.022
      - 0.0072
    * - follower error, transistors (mV)
-     - 0.349
+     - 0.350
      - 0.264
-     - 0.712
-     - 1.810
+     - 0.713
+     - 1.813
      - 10.92
    * - trim_yield_pct (model)
+     - 99.8
+     - 99.5
      - 100
-     - 96.8
-     - 99.9
-     - 99.9
+     - 100
      - 99.9
    * - rejected parts
+     - 2
+     - 5
      - 0
-     - 32
-     - 1
-     - 1
+     - 0
      - 1
    * - trimmed sigma, worst (percent)
-     - 0.67, 2.11
-     - 0.70, 2.44
-     - 0.63, 2.07
-     - 0.68, 2.40
-     - 0.66, 2.14
+     - 0.66, 2.45
+     - 0.68, 2.81
+     - 0.60, 2.45
+     - 0.64, 2.60
+     - 0.66, 2.07
    * - accepted codes
-     - 8 to 17
-     - 1 to 8
-     - 18 to 28
-     - 8 to 17
-     - 8 to 16
+     - 8 to 18
+     - 0 to 8
+     - 20 to 30
+     - 8 to 18
+     - 9 to 18
 
 The follow bench's DC sweep gives 0.350, 0.264, 0.713, 1.766 and 10.93 mV
 at the same corners, so the ramp's transistors stay within 0.05 mV of it.
@@ -331,7 +337,9 @@ next to the target can then read just outside the procedure's 1 percent
 verification band, and the part is rejected after its one retry. The
 accepted parts all lie within 2.5 percent. With the reading error, the test
 mirror and the resistor units left out, 11 parts are still rejected, so the
-step size and the band cause it, not the spread. This is not mended.
+step size and the band cause it, not the spread. A shorter unit and an R0
+of 55 units now give 99.5 percent there (design note Trim step of the
+reference).
 
 6.5 Follower error beyond the tables
 ------------------------------------

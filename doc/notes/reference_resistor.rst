@@ -20,11 +20,14 @@ that does not fully cancel) was not separated.
 Fix
 ===
 
-The resistor string holds 78 units of res_xhigh_po (0.69 um by 2.3 um,
-about 7.2 kOhm each), R0 of 47 units and segments of 16, 8, 4, 2 and 1
-units, so code 13 inserts 60 units, about 430 kOhm.
+The resistor string holds 86 units of res_xhigh_po (0.69 um by 2.02 um,
+about 6.4 kOhm each), R0 of 55 units and segments of 16, 8, 4, 2 and 1
+units, so code 13 inserts 68 units, about 433 kOhm. The first string had
+78 units of 0.69 um by 2.3 um (7.25 kOhm) with R0 of 47 units, and its code
+step was too coarse for the trim at ss_000C_1v20 (design note Trim step of
+the reference).
 
 The startup bench prints the settled Iref at
-code 13: 99.7 nA at tt_027C_1v20, 78.8 nA at ss_000C_1v20 and 134.7 nA at
+code 13: 100.2 nA at tt_027C_1v20, 79.2 nA at ss_000C_1v20 and 135.4 nA at
 ff_070C_1v40 (``signoff sim signoff/railbuffer.toml startup --corner ...``,
-schematic).
+bias core extracted).

@@ -32,7 +32,7 @@ of its value from 350 to 400 us.
 
 Every transient uses Gear integration and starts from 0 V. A run fails
 when xref.nr rises above 0.2 V anywhere in it. The start-up overshoot
-reaches 104 to 123 mV.
+reaches 103 to 122 mV.
 
 2. Resistor coefficient
 =======================
@@ -41,8 +41,8 @@ The combined models hold no var_mult, and ``alterparam`` of the sheet
 resistance sw_sky130_fd_pr__res_xhigh_po_rs fails with "not found". The
 bench therefore sets the subcircuit parameter leff of
 sky130_fd_pr__res_xhigh_po, which reaches the extracted
-sky130_fd_pr__res_xhigh_po_0p69 units too. For a 0.69 um by 2.3 um unit
-leff is 2.2408 um, and at each of 0, 27 and 70 C it is scaled by
+sky130_fd_pr__res_xhigh_po_0p69 units too. For a 0.69 um by 2.02 um unit
+leff is 1.9608 um, and at each of 0, 27 and 70 C it is scaled by
 1 + tc1 (T - 25) + tc2 (T - 25)^2. The card's body coefficients are used
 in the following table. The heads keep their own coefficient in ngspice
 and are left alone.
@@ -64,8 +64,8 @@ and are left alone.
      - 2.7e-6
 
 One unit carrying 100 nA is solved at 27 C and 70 C first. As simulated
-it changes by -0.11 percent, which is the heads alone, and with leff
-restored by -5.76 percent at typical. The bench fails when the simulated
+it changes by -0.13 percent, which is the heads alone, and with leff
+restored by -5.75 percent at typical. The bench fails when the simulated
 change exceeds a quarter of the card's body change, because restoring the
 coefficient would then add it twice. It also fails when the restored
 change misses the card by more than a quarter.
@@ -116,39 +116,39 @@ with the schematic amplifier blocks.
      - Trimmed supply (uA)
    * - tt_027C_1v20
      - 13
-     - 0.33
-     - 13.9
+     - 0.40
+     - 14.0
      - 21.0
-     - 33.3
-     - 4.65
+     - 32.0
+     - 4.67
    * - ss_000C_1v20
-     - 5
-     - 0.15
+     - 4
+     - 0.47
      - 13.9
-     - 21.8
-     - 39.4
-     - 4.21
+     - 21.7
+     - 38.6
+     - 4.22
    * - ff_070C_1v40
-     - 23
-     - 0.87
+     - 25
+     - 0.44
      - 14.0
      - 20.2
-     - 11.1
-     - 5.54
+     - 6.2
+     - 5.52
    * - sf_000C_1v20
      - 13
-     - 0.44
-     - 13.9
+     - 0.29
+     - 14.0
      - 21.0
-     - 33.0
-     - 4.18
+     - 31.7
+     - 4.20
    * - fs_070C_1v20
      - 13
-     - 0.17
+     - 0.56
      - 14.1
      - 21.1
-     - 33.7
-     - 5.41
+     - 32.4
+     - 5.43
 
 The stretch row on drift is unmet at every corner with the card's
 coefficient, as expected for a reference without compensation of the
