@@ -46,24 +46,27 @@ schematic, and the whole ``signoff run signoff/railbuffer.toml`` of CI.
        the simulated resistor voltage is about 43 mV rather than the ideal
        35.8 mV (see the reference note).
      - startup bench, which prints the settled Iref at code 13 at each
-       corner; the trim bench is not built yet
+       corner; the trim bench finds a code between 4 and 25 at the five
+       corners (trim bench note)
    * - 3
      - The trim range was off-centre, so a low-resistor part needed
        code 33.
      - serious
-     - Comes with the trim procedure (R0 = 0.78 R, unit 1.65 percent of R,
-       code 13 nominal, a code outside 0 to 31 stops the procedure). The
-       resistor string already has this split.
-     - not built yet: pytest case implying code 33, trim_yield,
-       iref_trim (listed as pending)
+     - R0 = 0.81 R, unit 1.47 percent of R, code 13 nominal (resized
+       after the trim model, section 5). The
+       procedure (railbuffer/trim.py) stops with an error and no code when
+       a computed or retry code lies outside 0 to 31.
+     - pytest case trim_code_33 (readings that imply code 33.2 must fail);
+       trim_yield from the model at every corner; iref_trim from the trim
+       bench at every corner
    * - 4
      - The repeated-reading rule rejected good parts whose code was 8
        or 24.
      - serious
-     - Comes with the trim procedure (fit, verification and retry are
-       separate steps).
-     - not built yet: pytest cases landing on codes 8 and 24 (listed as
-       pending)
+     - The fit, the verification and the retry are separate steps, and a
+       repeat is two readings for one code within one step.
+     - pytest cases trim_code_8 and trim_code_24 (codes landing exactly
+       on a fit code take a fresh reading and return that code)
    * - 5
      - The compressors' bias currents took the offset outside its budget.
      - moderate
@@ -84,9 +87,18 @@ schematic, and the whole ``signoff run signoff/railbuffer.toml`` of CI.
      - The resistor's temperature coefficient was misread, and ngspice
        drops it.
      - moderate
-     - Comes with the trim bench and the model, which restore the
-       coefficient and print both figures.
-     - not built yet: trim bench and model (listed as pending)
+     - The trim bench restores the body's coefficient at 0, 27 and 70 C
+       by scaling the body length leff of the kit's res_xhigh_po
+       subcircuit, because the combined models hold no var_mult and their
+       sheet-resistance parameter cannot be altered. It prints the
+       restored drift (iref_drift_pct) beside the simulated one
+       (iref_drift_sim_pct), and a one-unit operating point at 27 and
+       70 C that shows the loss first (unit_resistance_change_pct, about
+       -0.1 percent from the heads alone). The stretch row iref_drift is
+       missed, about 21 percent, as the plan expected (trim bench note).
+     - trim bench at every corner; pytest case of a PTAT current over
+       the restored body, I(70 C)/I(27 C) = 1.143/0.942 = 1.214
+       (tests/test_trim_bench.py)
 
 2. Second review cases
 ======================
@@ -249,3 +261,45 @@ test-mirror ratio unchanged to 1e-4. After a fast return from a brown-out
 the start node is left partly charged and the branch barely acts, but the
 tree was still ready 59.7 to 83.2 us after the return. Mismatch samples,
 extraction and ramps between 10 us and 1 ms were not run in that review.
+
+5. Faults found by the trim model
+=================================
+
+The model bench, once built, showed a fault of the plan's trim budget. The
+trim array was resized (a change of sizes, not of blocks or loops), so no
+separate review was held. The table below keeps the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - At ss_000C_1v20 the high resistors put the parts on codes 1 to 8,
+       where one code moved itest by 1.9 to 2.2 percent. A part near the
+       middle of a step read outside the 1 percent verification band at
+       both neighbours, and the model rejected 32 of 1000 parts
+       (trim_yield 96.8 percent against 99). The plan's quantisation
+       residual of 0.83 percent holds only at code 13.
+     - serious
+     - The procedure and its band are kept. The unit is shortened from
+       2.3 to 2.02 um and R0 lengthened from 47 to 55 units, so the parts
+       spread over codes 0 to 30 and the step at the lowest part is
+       1.88 percent. Over 40 model seeds the least yield is 99.0 percent
+       and the mean 99.5, so the margin is thin (trim step note).
+     - trim_yield at the five corners (99.5 to 100 percent in the
+       sign-off run of 768f64e); iref_trim; the ref_startup and startup
+       rows on the redrawn cell
+   * - 2
+     - With the new resistor string the follow bench's DC sweep voided
+       its run at sf_000C_1v20, when one iterate overflowed a
+       res_xhigh_po body expression.
+     - moderate
+     - The follow bench shunts every node with 1e15 Ohm (1 fA at 1 V);
+       the errors agree with the plain sweep within 3 uV at the five
+       corners.
+     - follower_error at the five corners; crossed_bias fault
