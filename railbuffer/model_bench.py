@@ -8,11 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from railbuffer import model, offset_noise
-from railbuffer.spice import Corner, SimulationError, printed, read_table, simulate
+from railbuffer.spice import RESISTOR_TOP_MAX, Corner, SimulationError, printed, read_table, simulate
 from railbuffer.trim import TrimError, trim_part
 
 TRIM_CODE_PINS = Path("benches/trim_code.inc").resolve()
-RESISTOR_TOP_MAX = 0.2
 BIAS_LEAST_UA = 1.0
 EDGE = 0.05
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from railbuffer.spice import TOP_LEVEL, SimulationError, printed, read_table, simulate
+from railbuffer.spice import RESISTOR_TOP_MAX, TOP_LEVEL, SimulationError, printed, read_table, simulate
 
 # Kit mismatch coefficients, sigma(Vt) = A / sqrt(W L) with W and L in um
 MISMATCH_MV_UM = {
@@ -57,7 +57,6 @@ NOISE_HIGH_HZ           = 1e5
 NOISE_POINTS_PER_DECADE = 20
 
 # Operating point limits of the follower at mid-rail
-RESISTOR_TOP_MAX_V = 0.2
 FOLLOW_MAX_V       = 0.03
 SUPPLY_MIN_UA      = 1.0
 
@@ -388,7 +387,7 @@ def check_operating_point(log, name):
     top, idd = printed(log, "op_nr_v"), printed(log, "op_idd_ua")
     if idd < SUPPLY_MIN_UA:
         raise SimulationError(f"{name}: bias not running, supply current {idd:.3g} uA")
-    if not 0 < top < RESISTOR_TOP_MAX_V:
+    if not 0 < top < RESISTOR_TOP_MAX:
         raise SimulationError(f"{name}: false operating point, xref.nr at {top:.4g} V")
     if abs(out - inp) > FOLLOW_MAX_V:
         raise SimulationError(f"{name}: out at {out:.4g} V does not follow inp at {inp:.4g} V")

@@ -13,6 +13,10 @@ import numpy as np
 
 TOP_LEVEL = Path("spice/railbuffer.spice")
 
+# The reference's resistor top sits near 45 mV. Far above it, the run has
+# landed on a false operating point of the res_xhigh_po string.
+RESISTOR_TOP_MAX = 0.2
+
 # Lines of an ngspice log that void a run. Warnings are left alone.
 ERROR_PATTERN = re.compile(r"^\s*(error|fatal)\b|singular matrix|timestep too small|"
                            r"simulation\(s\) aborted|no such vector", re.IGNORECASE | re.MULTILINE)

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from railbuffer.spice import Corner, SimulationError, read_table, simulate
+from railbuffer.spice import RESISTOR_TOP_MAX, Corner, SimulationError, read_table, simulate
 from railbuffer.trim import TrimError, trim_part
 
 # ============================================================================
@@ -21,7 +21,6 @@ DRIFT_TEMPS       = (0.0, 70.0)
 IREF_TARGET       = 100e-9
 TESTER_VOLTS      = 0.6
 PIN_OHMS          = 10e3
-RESISTOR_TOP_MAX  = 0.2
 SETTLE_BAND       = 0.01
 
 RAMP              = 10e-6
