@@ -22,6 +22,7 @@ IREF_TARGET       = 100e-9
 TESTER_VOLTS      = 0.6
 PIN_OHMS          = 10e3
 SETTLE_BAND       = 0.01
+TESTER_BAND       = 0.001
 
 RAMP              = 10e-6
 EDGE              = 1e-6
@@ -410,7 +411,9 @@ class Bench:
                              f"itest at code {code} after the step")
         return {"settle_from_code": first,
                 "code_settle_us": settle_time(time, columns["itest"], STEP_TIME, final,
-                                              SETTLE_BAND) * 1e6}
+                                              SETTLE_BAND) * 1e6,
+                "code_settle_0p1pct_us": settle_time(time, columns["itest"], STEP_TIME, final,
+                                                     TESTER_BAND) * 1e6}
 
     # Whole macro at the corner's own supply and temperature
     def supply_current(self, code):
