@@ -250,7 +250,9 @@ rejection (section 7), and a figure in bold misses its limit.
      - at most 200
      - extracted
    * - Settling after the capacitor connects, us
-     - to 1 mV, worst of the three plateaus
+     - to within 1 mV of the capacitor's value when the switch opens
+       58 us after it closes, capacitor precharged to vdd (to ground
+       before vdd - 0.05 V), worst of the three plateaus
      - 20.3
      - 34.4
      - 52.9
@@ -272,6 +274,10 @@ loop still has gain at DC. The rows are listed in the project's open items
 with their reasons (README, section 5). The untrimmed supply current is
 judged at tt_027C_1v20 only, as the specification states it, and the
 current at the trimmed code stays below 6 uA at every corner.
+
+The settling row is not an acquisition time. At sf_000C_1v20 the
+capacitor is still 6.6 mV from the input when the switch opens 58 us after
+connection.
 
 The figures per corner are given in the README's results table.
 
@@ -303,9 +309,15 @@ procedure with an error and no code. The command prints the accepted code,
 the next step for the tester, or the rejection.
 
 The table below gives the procedure on the extracted bias core at each
-corner (trim bench, sign-off run of 768f64e). The code settling time is
-measured after a step from code 24 to the found code, which is the change
-that the tester makes after the fit, and the tester's wait must exceed it.
+corner (trim bench, ``signoff sim signoff/railbuffer.toml trim --corner
+CORNER`` at revision c64067a). The code settling time is measured after a
+step from code 24 to the found code, which is the change that the tester
+makes after the fit. It ends when itest stays within 0.1 percent of its
+settled value, the tester's reading error that the trim yield assumes.
+After programming the found code the tester must wait at least 60 us
+before the verification reading, because itest takes 59.7 us to settle at
+ss_000C_1v20, the slowest of the five corners. The step at ff_070C_1v40
+is a single code, so it settles soonest.
 
 .. list-table::
    :header-rows: 1
@@ -314,32 +326,32 @@ that the tester makes after the fit, and the tester's wait must exceed it.
      - itest at 8 / 24, uA
      - Code
      - Verification, uA
-     - Code settling, us
+     - Code settling to 0.1 percent, us
    * - tt_027C_1v20
      - 1.082 / 0.858
      - 13
      - 1.0014
-     - 32.0
+     - 52.9
    * - ss_000C_1v20
      - 0.936 / 0.742
      - 4
      - 1.0017
-     - 38.6
+     - 59.7
    * - ff_070C_1v40
      - 1.280 / 1.014
      - 25
      - 1.0019
-     - 6.2
+     - 28.8
    * - sf_000C_1v20
      - 1.081 / 0.857
      - 13
      - 1.0003
-     - 31.7
+     - 52.6
    * - fs_070C_1v20
      - 1.084 / 0.859
      - 13
      - 1.0030
-     - 32.4
+     - 53.4
 
 Over 1000 model parts a corner (process of the corner, mismatch of the
 beta multiplier's pair and mirror, of every resistor unit and of the test

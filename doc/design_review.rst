@@ -211,8 +211,8 @@ single-bench run is named.
      - Settling after the capacitor connects was measured nowhere.
      - moderate
      - The system bench prints settle_us, the longest time from a
-       connection until the capacitor stays within 1 mV of its final
-       value.
+       connection until the capacitor stays within 1 mV of its value
+       when the switch opens, 58 us after connection.
      - system (settle_us)
    * - 14
      - A reversed feedback sign could pass the loop rows.

@@ -28,7 +28,8 @@ at tt_027C_1v20 the plateaus agreed with separate power-ups at 1.3 V and
 The code step runs from code 24 to the accepted code, because that is the
 change the tester makes after the second fit reading. The step comes at
 200 us, and code_settle_us is the time until itest stays within 1 percent
-of its value from 350 to 400 us.
+of its value from 350 to 400 us. code_settle_0p1pct_us is the same time to
+0.1 percent, the tester's reading error, and gives the tester's wait.
 
 Every transient uses Gear integration and starts from 0 V. A run fails
 when xref.nr rises above 0.2 V anywhere in it. The start-up overshoot

@@ -101,9 +101,10 @@ over 0, 0.25, 0.5, 0.75 and 1 of vdd. The offset is the sigma of 50
 fixed-seed mismatch samples at mid-rail. bias_ready is the worst of a
 10 us ramp, a 1 ms ramp and a brown-out to 0.4 V, the slow ones counted
 from the end of their ramp. The whole-circuit row system powers the macro
-up and steps the input through 1 MOhm to 0.05 V, vdd/2 and vdd - 0.05 V,
-and judges the 20 pF sampling capacitor just before each sample switch
-opens.
+up and steps the input through 1 MOhm to 0.05 V, vdd/2 and vdd - 0.05 V.
+Before each step the 20 pF sampling capacitor is precharged to vdd (to
+ground before vdd - 0.05 V), and the sample switch then stays closed for
+58 us. The capacitor is judged just before the switch opens.
 
 The drawn cells have their own sign-off runs, `signoff run
 signoff/rb_reference.toml` and `signoff run signoff/rb_mirror_tree.toml`,
@@ -124,7 +125,7 @@ estimate come from the model bench in the sign-off run.
 
 | Figure | tt_027C_1v20 | ss_000C_1v20 | ff_070C_1v40 | sf_000C_1v20 | fs_070C_1v20 |
 |---|---|---|---|---|---|
-| settle_us, to 1 mV after the capacitor connects | 34.4 | 46.5 | 22.3 | 52.9 | 20.3 |
+| settle_us, to within 1 mV of the capacitor's value when the switch opens | 34.4 | 46.5 | 22.3 | 52.9 | 20.3 |
 | ready_us, supply ramp to out within 20 mV | 70.9 | 87.2 | 47.7 | 87.5 | 74.8 |
 | psrr_1k_db | 35.7 | 33.0 | 38.1 | 25.2 | 24.1 |
 | psrr_10k_db | 15.7 | 13.1 | 18.1 | 6.6 | 6.9 |
