@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+from railbuffer.model import READING_SIGMA
 from railbuffer.spice import RESISTOR_TOP_MAX, Corner, SimulationError, read_table, simulate
 from railbuffer.trim import TrimError, trim_part
 
@@ -22,7 +23,6 @@ IREF_TARGET       = 100e-9
 TESTER_VOLTS      = 0.6
 PIN_OHMS          = 10e3
 SETTLE_BAND       = 0.01
-TESTER_BAND       = 0.001
 
 RAMP              = 10e-6
 EDGE              = 1e-6
@@ -413,7 +413,7 @@ class Bench:
                 "code_settle_us": settle_time(time, columns["itest"], STEP_TIME, final,
                                               SETTLE_BAND) * 1e6,
                 "code_settle_0p1pct_us": settle_time(time, columns["itest"], STEP_TIME, final,
-                                                     TESTER_BAND) * 1e6}
+                                                     READING_SIGMA) * 1e6}
 
     # Whole macro at the corner's own supply and temperature
     def supply_current(self, code):

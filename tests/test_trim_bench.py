@@ -113,7 +113,7 @@ def test_settle_time_of_an_exponential(initial_error):
 def test_settle_time_to_the_tester_band():
     # A tenth of the band costs ln(10) time constants more
     time, values = exponential(200e-6, 1e-6, -0.1, 5.2e-6, 400e-6, step=0.5e-6)
-    settle = trim_bench.settle_time(time, values, 200e-6, 1e-6, trim_bench.TESTER_BAND)
+    settle = trim_bench.settle_time(time, values, 200e-6, 1e-6, trim_bench.READING_SIGMA)
     assert settle == pytest.approx(5.2e-6 * np.log(100), abs=0.05e-6)
 
 
